@@ -3,15 +3,27 @@
 CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: link test coupler-test signoff pending
+.PHONY: link test coupler-test measure-test signoff pending
 
 link:
 	signoff sim $(CONFIG) link --corner tt
 
-test: coupler-test signoff pending
+# run every part even when one fails, then report them together
+test:
+	@passed=0; failed=0; \
+	for target in coupler-test measure-test signoff; do \
+	  if $(MAKE) --no-print-directory $$target; then passed=$$((passed + 1)); \
+	  else failed=$$((failed + 1)); echo "make $$target failed"; fi; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	echo "make test: $$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
 
 coupler-test:
 	bash tests/coupler_test.sh
+
+measure-test:
+	bash tests/link_measure_test.sh
 
 signoff:
 	@status=0; \

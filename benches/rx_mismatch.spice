@@ -1,0 +1,153 @@
+RX mismatch bench
+.include ../spice/coupler.spice
+.include ../spice/rx_core.spice
+.include ../spice/rx_top.spice
+
+* Supply through its bond wire
+vdd_src vdd_s 0 {vdd}
+rdd vdd_s vdd 0.5
+
+* Carrier bursts
+* The envelope rises in 3 ns and falls in 1.5 ns, as the oscillator does.
+* Three 40 ns bursts at the 40 mV level, three at the 10 mV level, then a
+* 200 ns sweep from 10 to 60 mV, on which the comparator's rising trip point
+* is read. The levels are set in .control from the AC transfer at the
+* carrier and one short transient.
+.param level40 = 0.25
+.param level10 = 0.06
+.param carrier = {rx_tune_ghz * 1e9}
+venv env 0 pwl(0 0 100n 0 103n {level40} 140n {level40} 141.5n 0
++ 200n 0 203n {level40} 240n {level40} 241.5n 0
++ 300n 0 303n {level40} 340n {level40} 341.5n 0
++ 400n 0 403n {level10} 440n {level10} 441.5n 0
++ 500n 0 503n {level10} 540n {level10} 541.5n 0
++ 600n 0 603n {level10} 640n {level10} 641.5n 0
++ 700n 0 703n {level10} 900n {1.5 * level40} 901.5n 0 950n 0)
+bcarrier_p drive_p 0 v = v(env) * sin(2 * 3.14159265 * {carrier} * time)
+bcarrier_n drive_n 0 v = -v(env) * sin(2 * 3.14159265 * {carrier} * time)
+
+* Small-signal drive for the level calibration
+vac_p cp drive_p dc 0 ac 0.5
+vac_n cn drive_n dc 0 ac 0.5 180
+vcarrier carrier_ghz 0 {rx_tune_ghz}
+
+* TX coils, each end through 10 ohm, all three in phase
+r1p cp t1p 10
+r1n cn t1n 10
+r2p cp t2p 10
+r2n cn t2n 10
+r3p cp t3p 10
+r3n cn t3n 10
+xcoil t1p t1n 0 t2p t2n 0 t3p t3n 0 rp rn rc coupler
+
+xrx rp rn rc vdd 0 out rx_top
+
+* Output load
+vload load 0 {vdd}
+xinverter out_b out load 0 sg13g2_inv_1
+cload out 0 50f
+
+.control
+* Find the drive for each level from the transfer at the carrier
+op
+let fc = v(carrier_ghz) * 1e9
+let half = 0.5 * v(vdd)
+set half_v = "$&half"
+ac lin 1 $&fc $&fc
+let transfer = mag(v(rp) - v(rn))
+let drive40 = 0.040 / (2 * transfer)
+let drive10 = 0.010 / (2 * transfer)
+set drive40_first = "$&drive40"
+set drive10_first = "$&drive10"
+alterparam level40 = $&drive40
+alterparam level10 = $&drive10
+reset
+
+* Correct the levels by the peak of a short burst
+save v(rp) v(rn)
+tran 1n 125n
+let input = v(rp) - v(rn)
+meas tran first_peak max input from=115n to=125n
+let drive40 = $drive40_first * 0.040 / first_peak
+let drive10 = $drive10_first * 0.040 / first_peak
+alterparam level40 = $&drive40
+alterparam level10 = $&drive10
+reset
+
+* Run the bursts
+save v(rp) v(rn) v(out) xrx.xcore.rect xrx.xcore.ref
+tran 1n 950n
+
+let diff = v(xrx.xcore.rect) - v(xrx.xcore.ref)
+let input = v(rp) - v(rn)
+meas tran peak40 max input from=110n to=140n
+meas tran peak10 max input from=410n to=440n
+let peak40_mv = 1000 * peak40
+let peak10_mv = 1000 * peak10
+echo "carrier_40mv_peak_mv = $&peak40_mv"
+echo "carrier_10mv_peak_mv = $&peak10_mv"
+
+* Settled rectified difference
+meas tran idle avg diff from=60n to=100n
+meas tran burst40a avg diff from=130n to=140n
+meas tran burst40b avg diff from=230n to=240n
+meas tran burst40c avg diff from=330n to=340n
+meas tran burst10a avg diff from=430n to=440n
+meas tran burst10b avg diff from=530n to=540n
+meas tran burst10c avg diff from=630n to=640n
+
+* Rising trip point from the sweep
+meas tran trip_on find diff when v(out)=$half_v rise=1 from=700n
+
+* Count output transitions in each window
+* A 40 mV burst is decoded when out rises once within it (or 5 ns after it),
+* falls once within 60 ns of its end, and makes no other edge.
+let high = v(out) gt $half_v
+let count = length(high)
+let steps = high[1,count-1] - high[0,count-2]
+let stamps = time[1,count-1]
+let rises = steps gt 0.5
+let falls = steps lt -0.5
+let missed = 0
+let start = 100n
+repeat 3
+  let inside = (stamps ge start) and (stamps lt start + 45n)
+  let after = (stamps ge start + 40n) and (stamps lt start + 100n)
+  let whole = (stamps ge start) and (stamps lt start + 100n)
+  let up = mean(rises * inside) * length(rises)
+  let down = mean(falls * after) * length(falls)
+  let edges = mean((rises + falls) * whole) * length(rises)
+  if (up ne 1) or (down ne 1) or (edges ne 2)
+    let missed = missed + 1
+  end
+  let start = start + 100n
+end
+let window = (stamps ge 400n) and (stamps lt 700n)
+let toggles = mean((rises + falls) * window) * length(rises)
+
+* Margins in mV
+* The settled rectified difference (rect - ref) is compared with the rising
+* trip point. margin_40mv_mv is how far the weakest 40 mV burst lies beyond
+* it, and margin_10mv_mv how far the lowest of the idle and 10 mV levels stays
+* short of it. The trip point is read on a moving input and lags the static
+* one by the comparator's delay, about 2 mV at ss and -40 C, which makes
+* margin_40mv_mv that much pessimistic and margin_10mv_mv that much
+* optimistic.
+let levels40 = vector(3)
+let levels40[0] = burst40a
+let levels40[1] = burst40b
+let levels40[2] = burst40c
+let levels10 = vector(4)
+let levels10[0] = burst10a
+let levels10[1] = burst10b
+let levels10[2] = burst10c
+let levels10[3] = idle
+let margin40 = 1000 * (trip_on - vecmax(levels40))
+let margin10 = 1000 * (vecmin(levels10) - trip_on)
+
+echo "missed_40mv = $&missed"
+echo "toggles_10mv = $&toggles"
+echo "margin_40mv_mv = $&margin40"
+echo "margin_10mv_mv = $&margin10"
+.endc
+.end

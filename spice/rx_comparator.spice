@@ -1,0 +1,83 @@
+* RX hysteretic comparator
+
+.subckt rx_comparator rect ref out vdd grx ibias
+
+* Bias diode
+* 2u/2u, the unit of every tail here, holding the ibias port near 0.45 V
+xmb ibias ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Preamplifier tail
+* eight units of the bias diode, 25 to 63 uA
+xmpa tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpc tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpe tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpf tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpg tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmph tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Input pair
+* 14u/2u in two fingers (28 um^2), with sigma(VT) of 0.74 mV, 0.5% of the
+* load drop for the pair. A larger pair loads rect and ref and slows the envelope.
+xmi1 pre_a rect tail_pre grx sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xmi2 pre_b ref tail_pre grx sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+
+* Preamplifier loads
+* About 24 kohm, for a gain near 6 and an output 0.35 to 0.7 V below vdd.
+* A PMOS diode load here would put the input pair out of saturation, because
+* its inputs sit only 0.2 to 0.4 V below vdd.
+xrpa vdd pre_a grx rppd w=1u l=30u b=2
+xrpb vdd pre_b grx rppd w=1u l=30u b=2
+
+* Hysteresis stage tail
+* six units, 19 to 48 uA
+xmta tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtb tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtc tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtd tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmte tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtf tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Hysteresis stage inputs, crossed so that out is high for rect below ref
+* 4u/0.5u, a light load on the preamplifier, whose gain divides their offset
+xmh1 side_a pre_b tail grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh2 side_b pre_a tail grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Diode and cross-coupled loads
+* Cross-coupled units 12% wider than the diodes, about 0.5 mV of hysteresis
+* each way at the comparator input. Wider cross-coupled units give a fast
+* latch but over 5 mV of hysteresis at 125 C, where the preamplifier gain is
+* lowest. Short L keeps the latch nodes light.
+xmla side_a side_a vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlb side_b side_b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmxa side_a side_b vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmxb side_b side_a vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+
+* Output stage
+* PMOS copies of the two diode loads, compared in a 4u/0.5u NMOS mirror
+xmoa mirror side_a vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmob stage side_b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmna mirror mirror grx grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnb stage mirror grx grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Output inverters
+* the second one drives a kit inverter and 50 fF
+xi1n stage_b stage grx grx sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1p stage_b stage vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi2n out stage_b grx grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xi2p out stage_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Wire estimates
+cwpa pre_a grx 5f
+cwpb pre_b grx 5f
+cwtailpre tail_pre grx 5f
+cwa side_a grx 5f
+cwb side_b grx 5f
+cwtail tail grx 5f
+cwmirror mirror grx 3f
+cwstage stage grx 3f
+cwstageb stage_b grx 3f
+cwout out grx 5f
+cwbias ibias grx 5f
+.ends rx_comparator
