@@ -5,6 +5,12 @@ Link bench
 .include ../spice/rx_top.spice
 .include ../spice/link.spice
 
+* Integrate with the trapezoidal rule at relaxed tolerance, because 3.2 us of
+* carrier at gear and reltol=1e-4 took about an hour. On 0.1 us of carrier at
+* tt this read the rectifier input within 1% of the tight run in a sixth of
+* the time.
+.option method=trap reltol=1e-3 trtol=15
+
 * supplies through their bond wires
 vtx_src vtx_s 0 {vtx}
 rtx vtx_s vtx 0.5

@@ -1,10 +1,10 @@
 * RX top with coil tuning, core and bias
 
 * Tuning
-* rx_tune_ghz is the carrier that C_rx resonates the 5 nH coil at. About
-* 0.35 pF of the tank comes from the rectifier gates seen through Cc and
-* from wiring, so the MIM supplies the rest.
-.param rx_tune_ghz = 2.0
+* rx_tune_ghz is the carrier that the carrier bench gives at tt, and C_rx
+* resonates the 5 nH coil there. About 0.35 pF of the tank comes from the
+* rectifier gates seen through Cc and from wiring, so the MIM supplies the rest.
+.param rx_tune_ghz = 1.985
 .param rx_coil_l = 5n
 .param rx_tank_load = 0.35p
 .param rx_crx = {1 / ((2 * 3.14159265 * rx_tune_ghz * 1e9)**2 * rx_coil_l) - rx_tank_load}

@@ -1,0 +1,100 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that went in. Figures name the run that gave them.
+
+Benches
+-------
+
+The link bench did not finish in its 20-minute guard
+   The first ``signoff sim signoff/ascent_bridge.toml link --corner tt`` ran
+   out of time. A 0.1 us slice of carrier at tt took 110 s at
+   ``method=gear reltol=1e-4``: 17,030 accepted and 7,446 rejected steps,
+   with about 4 ms of device evaluation per step, so the 3.2 us of carrier in
+   ``link`` would have taken about an hour a corner. The same slice with the
+   trapezoidal rule at ``reltol=1e-3 trtol=15`` took 20 s and read the
+   rectifier input at 59.75 mV against 60.35 mV from the tight run. The
+   ``link`` deck now sets those options for itself. The whole bench then took
+   6.4 minutes of CPU at tt.
+
+ngspice vectors do not cross plots
+   A vector made before an analysis is not visible after the next one, and
+   a variable name cannot be built on the read side. The coupler test keeps
+   each reading in a control variable and names the six coil pairs one by
+   one. The ``bias_loop`` bench carries its operating point the same way.
+
+RX bias
+-------
+
+The planted start-up fault is caught only at the cold corners
+   With the start-up device open, the beta-multiplier still leaves its
+   zero-current state at tt (5.3 us), ss_hot (0.70 us) and ff_hot (0.21 us),
+   because at very low current the degeneration does nothing and the loop
+   gain is K = 8, so junction leakage is enough to start it. At ss_cold and
+   ff_cold it stays at zero for the whole 25 us run, so ``bias_startup``
+   fails and the fault is caught. Making the zero state stable so that the
+   fault fails at every corner would weaken the design, so nothing was
+   changed.
+
+First bias current too high
+   With 54 um of rppd degeneration the ports carried 6.3 uA at tt. The
+   resistor was lengthened to 68 um, which gives 4.9 uA.
+
+RX rectifier and comparator
+---------------------------
+
+The rectifier pairs cannot sit on a grounded diode bias
+   The 256 um² lv NMOS in weak inversion needs a gate-source voltage at or
+   below 0 V at ff and 125 C, so a diode-biased gate with grounded sources
+   has no room. Both pairs now share one tail current source, with the gates
+   at a 2u/2u diode near 0.45 V, and the common source finds its own level.
+
+A threshold step made from the bias current is PTAT
+   A step of ibias times R grows with temperature, which is the R6 failure
+   over again. The step current comes from ``vdd`` through a poly resistor,
+   so the gate step is fixed and the threshold falls as 1/T.
+
+The load drop spread 2.5 times across corners
+   The PTAT bias alone runs from 3.1 to 7.9 uA over the corners. Adding the
+   ``vdd``-derived step current to the bias diode narrows the drop to 0.21
+   to 0.37 V. The ff_hot figure is over the planned 0.35 V.
+
+Wide PMOS fingers carry less than narrow ones in the kit model
+   A single 24 um finger carried less current than a 16 um one, so the
+   hysteresis ratios came out wrong. The comparator uses PMOS fingers of
+   about 4 um.
+
+PMOS diode loads starved the comparator's input pair
+   With its inputs only 0.2 to 0.36 V below ``vdd``, the NMOS pair went into
+   triode under PMOS diode loads and the stage never latched. A
+   preamplifier with rppd loads now sits ahead of the hysteresis stage.
+
+The single-stage latch was slow
+   It needed more than 40 ns to flip at a few mV of overdrive. Preamplifier
+   gain, a short and lightly loaded latch and more tail current fixed it.
+
+A large comparator input pair slowed the envelope
+   A 72 um² input pair set an envelope time constant of about 15 ns. The
+   pair is now 28 um², the load resistance is halved and the rectifier
+   current doubled, with W/L of 144 to stay in weak inversion.
+
+Replica gates tied straight to the bias followed the source node
+   Through their gate capacitance they followed each step of the common
+   source, while the AC-coupled signal gates did not, which put a 0.6 mV
+   bump on the 1 mV threshold and a 30 ns tail on every edge. The replica
+   gates now get the same coupling capacitors (to ``grx``) and bias
+   resistors as the signal gates.
+
+Hysteresis grew tenfold at high temperature
+   A cross-coupled ratio of 1.25 gave ±1 mV at -40 C and ±10 mV at ff_hot,
+   close to the idle level, so the comparator could fail to release. The
+   ratio is now 1.125.
+
+The mismatch bench took its maximum step from ``tran``
+   With ``tran 20p``, ngspice limited every step to 20 ps and a run took over
+   3 minutes. It now uses ``tran 1n``.
+
+The mismatch bench counted a late fall as a miss
+   An output fall within 10 ns of a burst's end landed in the next window.
+   The windows were corrected, and each burst must give exactly two edges.
