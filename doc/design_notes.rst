@@ -24,6 +24,54 @@ ngspice vectors do not cross plots
    each reading in a control variable and names the six coil pairs one by
    one. The ``bias_loop`` bench carries its operating point the same way.
 
+TX
+--
+
+The pairs do not run in hard class-D
+   With these coils (Q of 4, halves coupled at 0.5, a stiff centre tap) each
+   pair settles into a near-sinusoidal mode, and the drains peak at 2 to 2.4
+   times the stage supply rather than the 3.3 to 3.44 times of the plan. A
+   forced class-D initial condition fell back to the same mode. The ballast
+   (about 14 ohm of rppd, 8% of ``vtx``) is kept as planned, but the
+   oscillator devices now peak at 0.98 V or less, and ``vds_peak_v`` is set
+   by the logic rails at ``vtx``.
+
+Gate bias through R_B would draw about 1 mA a gate while clamped
+   With R_B of about 520 ohm from a fixed bias, each clamped gate would pull
+   a large current from the bias node. Each stage now has a replica diode
+   that sets its gate bias, and ``tx_drive`` switches a mirrored current into
+   it (sourced for the NMOS stages, sunk for the PMOS stage) with a boost of
+   about 1 ns at each edge. ``tx_bias`` gives the mirror gates ``ref`` and
+   ``refn``, so ``tx_drive`` and ``tx_bias`` each have ports beyond the plan.
+
+ff_hot locked with the middle stage dead
+   With a higher gate bias, a stage that is keyed on but not oscillating drew
+   more than the running stack current, and at ff_hot the stack settled with
+   stage 2 stopped and stages 1 and 3 in antiphase. The replica density now
+   sets about 6 mA for a stalled stage at tt, below the running current.
+
+The PMOS stage started out of phase
+   Stage 3 takes the inverted PWM, and its clamp lines are crossed so that
+   its n side is released first, which starts it in phase with the NMOS
+   stages.
+
+The stage-1 clamp saw 1.32 V gate to drain at the stop edge
+   Its gate node dipped about 80 mV below ``gtx`` as the tank rang down.
+   Doubling the NMOS clamps to 32 um brought the worst gate-drain peak to
+   1.28 V at ff_hot.
+
+The oscillator starts in 8 to 23 ns, not 5 ns
+   Start-up is limited by charging the gate bias and by small-signal growth
+   from a nearly symmetric state. A kick switch on one drain and a longer
+   clamp stagger made no difference or made it worse, so both were taken out
+   and the stagger is about 0.2 ns. This is the largest share of the rising
+   edge delay and is still open.
+
+The carrier bench took 7.4 minutes of CPU
+   At gear and ``reltol=1e-4`` one 300 ns burst took 446 s at tt. The deck
+   now uses the trapezoidal rule at ``reltol=1e-3`` with the 10 ps step kept,
+   which took 177 s with every figure within 1% of the tight run.
+
 RX bias
 -------
 
