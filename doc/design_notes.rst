@@ -67,6 +67,16 @@ The oscillator starts in 8 to 23 ns, not 5 ns
    and the stagger is about 0.2 ns. This is the largest share of the rising
    edge delay and is still open.
 
+The oscillator's start depends on the integration step
+   In the ``link`` run at tt the carrier at the rectifier input reached 50%
+   33 ns after the PWM edge in the first and last bursts and 50 ns in the
+   burst after the 0.4 us off-time, while the ``carrier`` bench, with a
+   10 ps step, reads 14.3 ns to 90%. The RX then adds only about 5 ns, so
+   the rising delays of 40, 56 and 39 ns come from the TX. The clamp stagger
+   does not give the tank a kick large enough to set the start, and growth
+   from numerical asymmetry decides it. This is still open and is the first
+   thing to mend for ``delay_rise``.
+
 The carrier bench took 7.4 minutes of CPU
    At gear and ``reltol=1e-4`` one 300 ns burst took 446 s at tt. The deck
    now uses the trapezoidal rule at ``reltol=1e-3`` with the 10 ps step kept,
