@@ -23,7 +23,7 @@ coupler-test:
 	bash tests/coupler_test.sh
 
 measure-test:
-	bash tests/link_measure_test.sh
+	bash tests/measure_test.sh
 
 signoff:
 	@status=0; \

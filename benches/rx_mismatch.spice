@@ -99,31 +99,8 @@ meas tran burst10c avg diff from=630n to=640n
 * Rising trip point from the sweep
 meas tran trip_on find diff when v(out)=$half_v rise=1 from=700n
 
-* Count output transitions in each window
-* A 40 mV burst is decoded when out rises once within it (or 5 ns after it),
-* falls once within 60 ns of its end, and makes no other edge.
-let high = v(out) gt $half_v
-let count = length(high)
-let steps = high[1,count-1] - high[0,count-2]
-let stamps = time[1,count-1]
-let rises = steps gt 0.5
-let falls = steps lt -0.5
-let missed = 0
-let start = 100n
-repeat 3
-  let inside = (stamps ge start) and (stamps lt start + 45n)
-  let after = (stamps ge start + 40n) and (stamps lt start + 100n)
-  let whole = (stamps ge start) and (stamps lt start + 100n)
-  let up = mean(rises * inside) * length(rises)
-  let down = mean(falls * after) * length(falls)
-  let edges = mean((rises + falls) * whole) * length(rises)
-  if (up ne 1) or (down ne 1) or (edges ne 2)
-    let missed = missed + 1
-  end
-  let start = start + 100n
-end
-let window = (stamps ge 400n) and (stamps lt 700n)
-let toggles = mean((rises + falls) * window) * length(rises)
+* Count missed bursts and toggles
+source $ROOT/benches/rx_mismatch_count.ctl
 
 * Margins in mV
 * The settled rectified difference (rect - ref) is compared with the rising
@@ -145,8 +122,6 @@ let levels10[3] = idle
 let margin40 = 1000 * (trip_on - vecmax(levels40))
 let margin10 = 1000 * (vecmin(levels10) - trip_on)
 
-echo "missed_40mv = $&missed"
-echo "toggles_10mv = $&toggles"
 echo "margin_40mv_mv = $&margin40"
 echo "margin_10mv_mv = $&margin10"
 .endc

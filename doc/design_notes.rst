@@ -153,6 +153,15 @@ The mismatch bench took its maximum step from ``tran``
    With ``tran 20p``, ngspice limited every step to 20 ps and a run took over
    3 minutes. It now uses ``tran 1n``.
 
+The mismatch bench counted decoded bursts as missed
+   In the first full sign-off run, four of the 40 samples at ss_cold read
+   ``missed_40mv`` of up to 3, although sample 13 rose 11.5 ns into each
+   burst and fell 12.7 ns after it. The bench counted edges as a mean times
+   a length, which is not an exact whole number, so a count that printed as
+   1 failed the test for 1. The counts are now rounded, in
+   ``benches/rx_mismatch_count.ctl``, and ``tests/measure_test.sh`` runs it
+   on known waveforms, one of which fails without the rounding.
+
 The mismatch bench counted a late fall as a miss
    An output fall within 10 ns of a burst's end landed in the next window.
    The windows were corrected, and each burst must give exactly two edges.

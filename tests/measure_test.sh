@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Link measurement test
+# Measurement tests
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mktemp -d)
@@ -7,7 +7,7 @@ trap 'rm -rf "$work"' EXIT
 passed=0
 failed=0
 
-for case in "$root"/tests/cases/link_measure_*.spice; do
+for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mismatch_count_*.spice; do
   name=$(basename "$case" .spice)
   sed "s|\$ROOT|$root|g" "$case" >"$work/$name.spice"
   (cd "$work" && ngspice -b "$name.spice" >"$name.log" 2>&1)
@@ -46,5 +46,5 @@ for case in "$root"/tests/cases/link_measure_*.spice; do
   fi
 done
 
-echo "link_measure: $passed passed, $failed failed"
+echo "measure: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]
