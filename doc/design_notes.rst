@@ -68,14 +68,14 @@ The oscillator starts in 8 to 23 ns, not 5 ns
    edge delay and is still open.
 
 The oscillator's start depends on the integration step
-   In the ``link`` run at tt the carrier at the rectifier input reached 50%
-   33 ns after the PWM edge in the first and last bursts and 50 ns in the
-   burst after the 0.4 us off-time, while the ``carrier`` bench, with a
-   10 ps step, reads 14.3 ns to 90%. The RX then adds only about 5 ns, so
-   the rising delays of 40, 56 and 39 ns come from the TX. The clamp stagger
-   does not give the tank a kick large enough to set the start, and growth
-   from numerical asymmetry decides it. This is still open and is the first
-   thing to mend for ``delay_rise``.
+   In a rerun of the tt ``link`` deck with the envelope nodes saved, the
+   carrier at the rectifier input reached 50% 33 ns after the PWM edge in the
+   first and last bursts and 50 ns in the burst after the 0.4 us off-time,
+   while the ``carrier`` bench, with a 10 ps step, reads 14.3 ns to 90%. The
+   RX then adds only about 5 ns, so the rising delays of 40, 56 and 39 ns come
+   from the TX. The clamp stagger does not give the tank a kick large enough
+   to set the start, so growth from numerical asymmetry most likely decides
+   it. This is still open and is the first thing to mend for ``delay_rise``.
 
 The carrier bench took 7.4 minutes of CPU
    At gear and ``reltol=1e-4`` one 300 ns burst took 446 s at tt. The deck
