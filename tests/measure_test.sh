@@ -7,7 +7,8 @@ trap 'rm -rf "$work"' EXIT
 passed=0
 failed=0
 
-for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mismatch_count_*.spice; do
+for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mismatch_count_*.spice \
+    "$root"/tests/cases/startup_measure_*.spice "$root"/tests/cases/bias_loop_measure_*.spice; do
   name=$(basename "$case" .spice)
   sed "s|\$ROOT|$root|g" "$case" >"$work/$name.spice"
   (cd "$work" && ngspice -b "$name.spice" >"$name.log" 2>&1)
@@ -32,6 +33,8 @@ for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mism
         if (got < target - tolerance || got > target + tolerance) { print figure " = " got ", expected " target; bad = 1 }
       } else if (op == ">=") {
         if (got < target) { print figure " = " got ", expected at least " target; bad = 1 }
+      } else if (op == "<=") {
+        if (got > target) { print figure " = " got ", expected at most " target; bad = 1 }
       } else { print "unreadable expectation: " $0; bad = 1 }
       checked++
     }
