@@ -1,7 +1,6 @@
 Link bench
 .include ../spice/tx_top.spice
 .include ../spice/coupler.spice
-.include ../spice/rx_core.spice
 .include ../spice/rx_top.spice
 .include ../spice/link.spice
 

@@ -1,6 +1,5 @@
 RX mismatch bench
 .include ../spice/coupler.spice
-.include ../spice/rx_core.spice
 .include ../spice/rx_top.spice
 
 * Supply through its bond wire

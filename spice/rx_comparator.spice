@@ -68,16 +68,4 @@ xi1p stage_b stage vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xi2n out stage_b grx grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xi2p out stage_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Wire estimates
-cwpa pre_a grx 5f
-cwpb pre_b grx 5f
-cwtailpre tail_pre grx 5f
-cwa side_a grx 5f
-cwb side_b grx 5f
-cwtail tail grx 5f
-cwmirror mirror grx 3f
-cwstage stage grx 3f
-cwstageb stage_b grx 3f
-cwout out grx 5f
-cwbias ibias grx 5f
 .ends rx_comparator

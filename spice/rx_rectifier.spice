@@ -69,14 +69,4 @@ xrlr vdd ref grx rppd w=1u l=15u b=2
 xcbs ibias grx cap_cmim w=20u l=20u
 xcbr bias_ref grx cap_cmim w=20u l=20u
 
-* Wire estimates
-cwgp gate_p grx 15f
-cwgn gate_n grx 15f
-cwgrp gate_rp grx 15f
-cwgrn gate_rn grx 15f
-cwrect rect grx 10f
-cwref ref grx 10f
-cwsource source grx 10f
-cwbias ibias grx 5f
-cwbref bias_ref grx 5f
 .ends rx_rectifier
