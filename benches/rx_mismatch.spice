@@ -86,42 +86,7 @@ let peak10_mv = 1000 * peak10
 echo "carrier_40mv_peak_mv = $&peak40_mv"
 echo "carrier_10mv_peak_mv = $&peak10_mv"
 
-* Settled rectified difference
-meas tran idle avg diff from=60n to=100n
-meas tran burst40a avg diff from=130n to=140n
-meas tran burst40b avg diff from=230n to=240n
-meas tran burst40c avg diff from=330n to=340n
-meas tran burst10a avg diff from=430n to=440n
-meas tran burst10b avg diff from=530n to=540n
-meas tran burst10c avg diff from=630n to=640n
-
-* Rising trip point from the sweep
-meas tran trip_on find diff when v(out)=$half_v rise=1 from=700n
-
-* Count missed bursts and toggles
+* Count missed bursts and toggles, and read the margins and delays
 source $ROOT/benches/rx_mismatch_count.ctl
-
-* Margins in mV
-* The settled rectified difference (rect - ref) is compared with the rising
-* trip point. margin_40mv_mv is how far the weakest 40 mV burst lies beyond
-* it, and margin_10mv_mv how far the lowest of the idle and 10 mV levels stays
-* short of it. The trip point is read on a moving input and lags the static
-* one by the comparator's delay, about 2 mV at ss and -40 C, which makes
-* margin_40mv_mv that much pessimistic and margin_10mv_mv that much
-* optimistic.
-let levels40 = vector(3)
-let levels40[0] = burst40a
-let levels40[1] = burst40b
-let levels40[2] = burst40c
-let levels10 = vector(4)
-let levels10[0] = burst10a
-let levels10[1] = burst10b
-let levels10[2] = burst10c
-let levels10[3] = idle
-let margin40 = 1000 * (trip_on - vecmax(levels40))
-let margin10 = 1000 * (vecmin(levels10) - trip_on)
-
-echo "margin_40mv_mv = $&margin40"
-echo "margin_10mv_mv = $&margin10"
 .endc
 .end

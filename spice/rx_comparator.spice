@@ -12,10 +12,6 @@ xmpa tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.6
 xmpb tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpc tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpd tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpe tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpf tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpg tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmph tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Input pair
 * 14u/2u in two fingers (28 um^2), with sigma(VT) of 0.74 mV, 0.5% of the

@@ -10,43 +10,57 @@ xccn inn gate_n cap_cmim w=80u l=80u
 
 * Gate bias resistors
 * about 20 kohm, far above the 110 ohm gate reactance at 2 GHz
-xrgp gate_p ibias grx rppd w=0.5u l=40u b=0
-xrgn gate_n ibias grx rppd w=0.5u l=40u b=0
+xrgp gate_p bias_mid grx rppd w=0.5u l=40u b=0
+xrgn gate_n bias_mid grx rppd w=0.5u l=40u b=0
 
 * Replica gate coupling
 * The replica gates get the same coupling capacitors, to grx, and the same
-* bias resistors. Tied straight to bias_ref they followed the source node
+* bias resistors. Tied straight to their bias they followed the source node
 * through their gate capacitance, while the signal gates did not, and the
 * threshold sagged for some 30 ns after each envelope edge.
 xcrp gate_rp grx cap_cmim w=80u l=80u
 xcrn gate_rn grx cap_cmim w=80u l=80u
-xrgrp gate_rp bias_ref grx rppd w=0.5u l=40u b=0
-xrgrn gate_rn bias_ref grx rppd w=0.5u l=40u b=0
+xrgrp gate_rp ibias grx rppd w=0.5u l=40u b=0
+xrgrn gate_rn bias_low grx rppd w=0.5u l=40u b=0
 
 * Bias diode
-* two 2u/2u units, 0.43 to 0.47 V at 12 to 23 uA, so the ibias port stays
+* four 2u/2u units, 0.43 to 0.47 V at 22 to 34 uA, so the ibias port stays
 * between 0.25 V and vdd - 0.3 V and the tail keeps 0.2 V or more
-xmda ibias ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmdb ibias ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmda ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdb ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdc ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdd ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmde ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdf ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Shared tail
 * Six units of the bias diode, 36 to 68 uA. In weak inversion the pairs need
 * well under 0.1 V of VGS at 125 C, too little for a diode bias of their own,
 * so they share this tail and the source node finds its own level.
-xmta source ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtb source ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtc source ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtd source ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmte source ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtf source ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmta source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtb source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtc source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtd source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmte source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtf source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Threshold step
-* The replica gates sit above the signal gates by the drop of xrstep, fed from
-* vdd through xrtop. That step (1.0 to 1.5 mV) follows vdd, not the PTAT bias,
-* so the threshold falls as 1/T. The current also adds to the bias diode and
-* halves the PTAT spread of the load drop.
-xrtop vdd bias_ref grx rppd w=0.5u l=15u b=7
-xrstep bias_ref ibias grx rppd w=4u l=1.75u b=0
+* Threshold split
+* The replica gates sit dV above and below the signal gates' bias, so the
+* replica current rises as cosh(dV/nUT), the law of the signal pair's
+* I0(v/nUT), and the threshold is a carrier of about 2 sqrt(2) dV peak at the
+* input at every temperature. dV is a fixed share of the bias diode's
+* voltage, which stays within 0.43 to 0.47 V at every corner, where a share
+* of vdd would move the threshold by 22%. The two split resistors must match,
+* because half their difference acts as a common step that falls as 1/T.
+xrdh ibias bias_mid grx rppd w=2u l=14.6u b=0
+xrdl bias_mid bias_low grx rppd w=2u l=14.6u b=0
+xrdb bias_low grx grx rppd w=0.5u l=37u b=5
+
+* Tail current share from vdd
+* Most of the diode current comes from vdd through this resistor, because the
+* PTAT bias alone would spread the load drop 2.5 times over the corners. The
+* current also makes up the 4 uA that the split divider draws.
+xrtop vdd ibias grx rppd w=0.5u l=6.5u b=3
 
 * Signal pair
 * 192u/1.33u (256 um^2, twelve 16u fingers), in weak inversion at about
@@ -62,11 +76,12 @@ xm4 ref gate_rn source grx sg13_lv_nmos w=192u l=1.33u ng=12 as=41.28p ad=36.48p
 * About 12 kohm (47 squares, 1 um wide against mismatch), 0.21 to 0.37 V of
 * drop. With the node capacitance (drains, comparator input, wire) this is
 * the envelope filter, 3 to 4 ns.
-xrls vdd rect grx rppd w=1u l=15u b=2
-xrlr vdd ref grx rppd w=1u l=15u b=2
+xrls vdd rect grx rppd w=1u l=13u b=2
+xrlr vdd ref grx rppd w=1u l=13u b=2
 
 * Bias node decoupling
 xcbs ibias grx cap_cmim w=20u l=20u
-xcbr bias_ref grx cap_cmim w=20u l=20u
+xcbm bias_mid grx cap_cmim w=20u l=20u
+xcbl bias_low grx cap_cmim w=20u l=20u
 
 .ends rx_rectifier

@@ -114,47 +114,128 @@ def pwl_rx(times, start=0):
     """Return RX output PWL points with 200 ps edges."""
     return pwl(times, RX_HIGH, start, edge=0.2e-9)
 
-def write_rx(name, about, expectations, out_line):
+
+BURSTS40 = (100e-9, 200e-9, 300e-9)
+ENVELOPE_RISE = 3e-9
+ENVELOPE_FALL = 1.5e-9
+BURST_LENGTH = 40e-9
+
+
+def envelope():
+    """Return the carrier envelope PWL of rx_mismatch, in volts peak."""
+    points = ["0 0"]
+    for start in BURSTS40:
+        points += [f"{start:.6e} 0", f"{start + ENVELOPE_RISE:.6e} 0.04",
+                   f"{start + BURST_LENGTH:.6e} 0.04", f"{start + BURST_LENGTH + ENVELOPE_FALL:.6e} 0"]
+    for start in (400e-9, 500e-9, 600e-9):
+        points += [f"{start:.6e} 0", f"{start + ENVELOPE_RISE:.6e} 0.01",
+                   f"{start + BURST_LENGTH:.6e} 0.01", f"{start + BURST_LENGTH + ENVELOPE_FALL:.6e} 0"]
+    points += ["700n 0", "703n 0.01", "900n 0.06", "901.5n 0", "950n 0"]
+    return " ".join(points)
+
+
+def difference(idle=8, levels40=(-6, -5, -7), levels10=(7, 6.5, 7.5), trip=-1):
+    """Return the rect - ref PWL, flat at each level, in mV; the sweep crosses trip at 800 ns."""
+    points = [f"0 {idle}m", f"{BURSTS40[0] + 5e-9:.6e} {idle}m"]
+    for start, level in zip(BURSTS40, levels40):
+        points += [f"{start + 10e-9:.6e} {level}m", f"{start + BURST_LENGTH:.6e} {level}m",
+                   f"{start + 55e-9:.6e} {idle}m", f"{start + 105e-9:.6e} {idle}m"]
+    for start, level in zip((400e-9, 500e-9, 600e-9), levels10):
+        points += [f"{start + 10e-9:.6e} {level}m", f"{start + BURST_LENGTH:.6e} {level}m",
+                   f"{start + 55e-9:.6e} {idle}m", f"{start + 95e-9:.6e} {idle}m"]
+    # the sweep runs linearly from idle at 700 ns through trip at 800 ns
+    slope = (trip - idle) / 100e-9
+    points += [f"700n {idle}m", f"900n {idle + slope * 200e-9:g}m", f"910n {idle}m", f"950n {idle}m"]
+    return " ".join(points)
+
+
+def bursts(rise_ns=(12, 12, 12), fall_ns=(13, 13, 13)):
+    """Return output edge times, each delay counted from the envelope's half-amplitude crossing."""
+    times = []
+    for index, start in enumerate(BURSTS40):
+        times += [start + ENVELOPE_RISE / 2 + rise_ns[index] * 1e-9,
+                  start + BURST_LENGTH + ENVELOPE_FALL / 2 + fall_ns[index] * 1e-9]
+    return times
+
+
+SWEEP = [800e-9, 910e-9]
+
+
+def write_rx(name, about, expectations, out_line, diff_line=None, half_line=f"set half_v = {RX_HIGH / 2}",
+             input_line=None):
+    """Write one case for benches/rx_mismatch_count.ctl."""
+    if diff_line is None:
+        diff_line = f"vdiff d 0 pwl({difference()})"
+    if input_line is None:
+        input_line = "binput carrier 0 v = v(envelope) * sin(2 * 3.14159265 * 2e9 * time)"
     write_case(f"rx_mismatch_count_{name}", f"RX mismatch count case: {about}", expectations, [
         out_line,
+        diff_line,
+        f"venvelope envelope 0 pwl({envelope()})",
+        input_line,
         "",
         ".control",
-        f"set half_v = {RX_HIGH / 2}",
-        "tran 1n 950n",
+        half_line,
+        "tran 10p 950n",
+        "let diff = v(d)",
+        "let input = v(carrier)",
         "source $ROOT/benches/rx_mismatch_count.ctl",
         ".endc",
         ".end",
     ])
 
 
-def bursts(rise_ns=(12, 12, 12), fall_ns=(13, 13, 13)):
-    """Return edge times for the three 40 mV bursts, each 41.5 ns long."""
-    times = []
-    for index, start in enumerate((100e-9, 200e-9, 300e-9)):
-        times += [start + rise_ns[index] * 1e-9, start + 41.5e-9 + fall_ns[index] * 1e-9]
-    return times
+# Delays are within a quarter carrier period (0.125 ns) of the envelope's, so
+# they are checked to 0.3 ns. Each case with a worst figure has it at another
+# burst, so a search that keeps the first or the last value fails one of them.
+write_rx("clean", "every 40 mV burst decoded, no edge at 10 mV, worst delays in the third and second bursts",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0",
+          "margin_40mv_mv = 4 +- 0.05", "margin_10mv_mv = 7.5 +- 0.05",
+          "rx_delay_rise_ns = 13 +- 0.3", "rx_delay_fall_ns = 12 +- 0.3"],
+         f"vout out 0 pwl({pwl_rx(bursts((11, 9, 13), (7, 12, 8)) + SWEEP)})")
 
+write_rx("worst_first", "worst delays and levels in the first burst, idle the lowest level",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0",
+          "margin_40mv_mv = 2.5 +- 0.05", "margin_10mv_mv = 3.5 +- 0.05",
+          "rx_delay_rise_ns = 20 +- 0.3", "rx_delay_fall_ns = 15 +- 0.3"],
+         f"vout out 0 pwl({pwl_rx(bursts((20, 9, 13), (15, 12, 8)) + SWEEP)})",
+         diff_line=f"vdiff d 0 pwl({difference(idle=1.5, levels40=(-4.5, -6, -5), levels10=(7, 6.5, 7.5), trip=-2)})")
 
-write_rx("clean", "every 40 mV burst decoded, no edge at 10 mV",
-      ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0"],
-      f"vout out 0 pwl({pwl_rx(bursts())})")
+write_rx("trip_beyond", "the trip point lies beyond the second 40 mV level",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0",
+          "margin_40mv_mv = -1 +- 0.05", "margin_10mv_mv = 12.5 +- 0.05"],
+         f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})",
+         diff_line=f"vdiff d 0 pwl({difference(levels40=(-7, -5, -6), trip=-6)})")
 
 write_rx("slow_rise", "the second burst rises 50 ns after its start",
-      ["missed_40mv = 1 +- 0", "toggles_10mv = 0 +- 0"],
-      f"vout out 0 pwl({pwl_rx(bursts(rise_ns=(12, 50, 12), fall_ns=(13, 13, 13)))})")
+         ["missed_40mv = 1 +- 0", "toggles_10mv = 0 +- 0", "rx_delay_rise_ns >= 48"],
+         f"vout out 0 pwl({pwl_rx(bursts(rise_ns=(12, 48.5, 12)) + SWEEP)})")
 
 write_rx("late_fall", "the third burst falls only at 420 ns, inside the 10 mV window",
-      ["missed_40mv = 1 +- 0", "toggles_10mv = 1 +- 0"],
-      f"vout out 0 pwl({pwl_rx(bursts()[:5] + [420e-9])})")
+         ["missed_40mv = 1 +- 0", "toggles_10mv = 1 +- 0", "rx_delay_fall_ns >= 1000"],
+         f"vout out 0 pwl({pwl_rx(bursts()[:5] + [420e-9] + SWEEP)})")
 
 write_rx("toggles", "two 10 ns pulses during the 10 mV bursts",
-      ["missed_40mv = 0 +- 0", "toggles_10mv = 4 +- 0"],
-      f"vout out 0 pwl({pwl_rx(bursts() + [450e-9, 460e-9, 550e-9, 560e-9])})")
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 4 +- 0"],
+         f"vout out 0 pwl({pwl_rx(bursts() + [450e-9, 460e-9, 550e-9, 560e-9] + SWEEP)})")
 
 write_rx("inverted", "the output is low while a burst is on",
-      ["missed_40mv = 3 +- 0", "toggles_10mv = 0 +- 0"],
-      f"vout out 0 pwl({pwl_rx(bursts(), start=1)})")
+         ["missed_40mv = 3 +- 0", "toggles_10mv = 0 +- 0"],
+         f"vout out 0 pwl({pwl_rx(bursts() + SWEEP, start=1)})")
+
+write_rx("chatter", "30 short pulses in the first 40 mV burst fill the edge list",
+         ["missed_40mv = 3 +- 0", "toggles_10mv >= 1000"],
+         f"vout out 0 pwl({pwl_rx(sorted(bursts() + [105e-9 + 1e-9 * step for step in range(60)]))})")
 
 write_rx("missing_output", "no output node at all",
-      ["missed_40mv >= 1", "toggles_10mv >= 1"],
-      "rout nothing 0 1k")
+         ["missed_40mv = 3 +- 0", "toggles_10mv >= 1000", "rx_delay_rise_ns >= 1000",
+          "margin_40mv_mv = -1000 +- 0", "margin_10mv_mv = -1000 +- 0"],
+         "rout nothing 0 1k")
+
+write_rx("missing_threshold", "the output threshold is not set",
+         ["missed_40mv = 3 +- 0", "toggles_10mv >= 1000", "rx_delay_rise_ns >= 1000"],
+         f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})", half_line="unset half_v")
+
+write_rx("missing_input", "no carrier at the rectifier input",
+         ["missed_40mv = 0 +- 0", "rx_delay_rise_ns >= 1000", "rx_delay_fall_ns >= 1000"],
+         f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})", input_line="binput carrier 0 v = 0")
