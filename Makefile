@@ -3,10 +3,17 @@
 CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: link test coupler-test measure-test signoff pending
+.PHONY: link test coupler-test measure-test signoff pending mismatch-100 mismatch-hot
 
 link:
 	signoff sim $(CONFIG) link --corner tt
+
+# mismatch records, kept out of make test for their run time
+mismatch-100:
+	signoff sim $(CONFIG) rx_mismatch --corner ss_cold --samples 100 -j 3 --out build/signoff/mismatch_100
+
+mismatch-hot:
+	signoff sim $(CONFIG) rx_mismatch --corner ss_hot --samples 40 -j 3 --out build/signoff/mismatch_hot
 
 # run every part even when one fails, then report them together
 test:

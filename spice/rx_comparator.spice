@@ -7,7 +7,8 @@
 xmb ibias ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Preamplifier tail
-* eight units of the bias diode, 25 to 63 uA
+* Four units of the bias diode, 14 to 34 uA. Eight units dropped 0.58 V on
+* the loads at ss_hot, which put the input pair in triode and the gain below 1.
 xmpa tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpb tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpc tail_pre ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -20,20 +21,27 @@ xmi1 pre_a rect tail_pre grx sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=2
 xmi2 pre_b ref tail_pre grx sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 * Preamplifier loads
-* About 24 kohm, for a gain near 6 and an output 0.35 to 0.7 V below vdd.
-* A PMOS diode load here would put the input pair out of saturation, because
-* its inputs sit only 0.2 to 0.4 V below vdd.
+* About 24 kohm, for a gain of 3 to 5 and an output 0.18 to 0.37 V below
+* vdd. A PMOS diode load here would put the input pair out of saturation,
+* because its inputs sit only 0.2 to 0.35 V below vdd.
 xrpa vdd pre_a grx rppd w=1u l=30u b=2
 xrpb vdd pre_b grx rppd w=1u l=30u b=2
 
 * Hysteresis stage tail
-* six units, 19 to 48 uA
+* Twelve units, 41 to 102 uA. The latch nodes swing about 0.3 V, and with six
+* units they took 8 to 10 ns to return after a 2 mV overdrive at ss_hot.
 xmta tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtb tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtc tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtd tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmte tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtf tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtg tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmth tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmti tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtj tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtk tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtl tail ibias grx grx sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Hysteresis stage inputs, crossed so that out is high for rect below ref
 * 4u/0.5u, a light load on the preamplifier, whose gain divides their offset
@@ -41,8 +49,8 @@ xmh1 side_a pre_b tail grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 xmh2 side_b pre_a tail grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Diode and cross-coupled loads
-* Cross-coupled units 12% wider than the diodes, about 0.5 mV of hysteresis
-* each way at the comparator input. Wider cross-coupled units give a fast
+* Cross-coupled units 12% wider than the diodes, 0.24 to 0.32 mV of
+* hysteresis at the comparator input. Wider cross-coupled units give a fast
 * latch but over 5 mV of hysteresis at 125 C, where the preamplifier gain is
 * lowest. Short L keeps the latch nodes light.
 xmla side_a side_a vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

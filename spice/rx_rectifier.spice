@@ -24,8 +24,8 @@ xrgrp gate_rp ibias grx rppd w=0.5u l=40u b=0
 xrgrn gate_rn bias_low grx rppd w=0.5u l=40u b=0
 
 * Bias diode
-* four 2u/2u units, 0.43 to 0.47 V at 22 to 34 uA, so the ibias port stays
-* between 0.25 V and vdd - 0.3 V and the tail keeps 0.2 V or more
+* six 4u/4u units, 0.42 to 0.45 V at 40 to 70 uA, so the ibias port stays
+* between 0.25 V and vdd - 0.3 V and the tail keeps 0.18 V or more
 xmda ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdb ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdc ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -34,9 +34,12 @@ xmde ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmdf ibias ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Shared tail
-* Six units of the bias diode, 36 to 68 uA. In weak inversion the pairs need
+* Six units of the bias diode, 37 to 69 uA. In weak inversion the pairs need
 * well under 0.1 V of VGS at 125 C, too little for a diode bias of their own,
-* so they share this tail and the source node finds its own level.
+* so they share this tail and the source node finds its own level. The units
+* are 4 um long because at 2 um the tail, with 0.19 V across it against the
+* diode's 0.44 V, carried 9% less than the diode at ss_cold, and that widened
+* the spread of the load drop.
 xmta source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmtb source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmtc source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -47,11 +50,12 @@ xmtf source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u
 * Threshold split
 * The replica gates sit dV above and below the signal gates' bias, so the
 * replica current rises as cosh(dV/nUT), the law of the signal pair's
-* I0(v/nUT), and the threshold is a carrier of about 2 sqrt(2) dV peak at the
-* input at every temperature. dV is a fixed share of the bias diode's
-* voltage, which stays within 0.43 to 0.47 V at every corner, where a share
-* of vdd would move the threshold by 22%. The two split resistors must match,
-* because half their difference acts as a common step that falls as 1/T.
+* I0(v/nUT), and the two currents are equal for a carrier of about
+* 2 sqrt(2) dV peak at the input at every temperature. dV (about 7 mV) is a
+* fixed share of the bias diode's voltage, which stays within 0.42 to 0.45 V
+* at every corner, where a share of vdd would move the threshold by 22%. The
+* two split resistors must match, because half their difference acts as a
+* common step that falls as 1/T.
 xrdh ibias bias_mid grx rppd w=2u l=14.6u b=0
 xrdl bias_mid bias_low grx rppd w=2u l=14.6u b=0
 xrdb bias_low grx grx rppd w=0.5u l=37u b=5
@@ -73,8 +77,8 @@ xm3 ref gate_rp source grx sg13_lv_nmos w=192u l=1.33u ng=12 as=41.28p ad=36.48p
 xm4 ref gate_rn source grx sg13_lv_nmos w=192u l=1.33u ng=12 as=41.28p ad=36.48p ps=229.16u pd=196.56u
 
 * Loads and filter
-* About 12 kohm (47 squares, 1 um wide against mismatch), 0.21 to 0.37 V of
-* drop. With the node capacitance (drains, comparator input, wire) this is
+* About 10.7 kohm (41 squares, 1 um wide against mismatch), 0.21 to 0.35 V
+* of drop. With the node capacitance (drains, comparator input, wire) this is
 * the envelope filter, 3 to 4 ns.
 xrls vdd rect grx rppd w=1u l=13u b=2
 xrlr vdd ref grx rppd w=1u l=13u b=2
