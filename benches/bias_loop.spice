@@ -1,7 +1,6 @@
 * RX bias loop gain
 .include ../spice/coupler.spice
 .include ../spice/rx_bias.spice
-.include ../spice/rx_core.spice
 
 * Each copy of the loop biases a whole receiver core, whose inputs are
 * grounded through the RX coil of a coupler with its TX coils tied to ground.

@@ -1,6 +1,5 @@
 * RX bias start-up
 .include ../spice/coupler.spice
-.include ../spice/rx_core.spice
 .include ../spice/rx_top.spice
 
 * Each run biases a whole receiver, its coil ends grounded through the RX
