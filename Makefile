@@ -3,7 +3,7 @@
 CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: link test coupler-test measure-test signoff pending mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test signoff pending crossed mismatch-100 mismatch-hot
 
 link:
 	signoff sim $(CONFIG) link --corner tt
@@ -43,3 +43,11 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# run each block's shortest bench at the crossed corners, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
+
+crossed:
+	@mkdir -p build
+	signoff sim records/crossed.toml carrier startup bias_loop --corner $(CROSSED) -j 4 --out build/signoff/crossed | tee build/crossed.log
+	signoff sim records/crossed_core.toml core --corner $(CROSSED) -j 4 --out build/signoff/crossed_core | tee -a build/crossed.log
