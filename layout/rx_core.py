@@ -1,0 +1,757 @@
+# RX core layout
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATICS = ["spice/rx_core.spice", "spice/rx_rectifier.spice", "spice/rx_comparator.spice"]
+TOP = "rx_core"
+
+# GDS layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+NWELL = (31, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), TOPMETAL1: (126, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), TOPMETAL1: (126, 25)}
+
+# Wiring pitches (um)
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+DROP_WIDTH = 0.3
+DROP_PITCH = 0.8
+PAD = 0.4
+
+
+def load_kit():
+    kit = os.environ["KLAYOUT_PATH"]
+    sys.path.append(os.path.join(kit, "python"))
+    sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# Schematic
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name = name
+        self.model = model
+        self.nets = nets
+        self.params = params
+
+    def value(self, key):
+        text = self.params[key]
+        scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+        if text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text) * 1e6
+
+
+def read_subcircuits(folder):
+    subcircuits = {}
+    for path in SCHEMATICS:
+        lines = []
+        with open(os.path.join(folder, os.path.basename(path))) as handle:
+            for raw in handle:
+                line = raw.split("$")[0].rstrip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line and not line.startswith("*"):
+                    lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = {"ports": words[2:], "lines": []}
+                subcircuits[words[1]] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and not head.startswith("."):
+                current["lines"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", mapping=None):
+    """Return the kit devices of a subcircuit with top-level net names."""
+    mapping = mapping or {port: port for port in subcircuits[name]["ports"]}
+    devices = []
+    for words in subcircuits[name]["lines"]:
+        if words[0][0].lower() != "x":
+            raise SystemExit(f"{name}: {words[0]} is not a kit device or subcircuit")
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        positional = [word for word in words[1:] if "=" not in word]
+        model, nets = positional[-1], positional[:-1]
+        nets = [mapping.get(net, prefix + net) for net in nets]
+        if model in subcircuits:
+            child = dict(zip(subcircuits[model]["ports"], nets))
+            devices += flatten(subcircuits, model, prefix + words[0] + ".", child)
+        else:
+            devices.append(Device(prefix + words[0], model, nets, params))
+    return devices
+
+
+# Drawing
+
+class Canvas:
+    """Boxes, kit PCells and vias in um, through an optional y mirror."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.origin = (0.0, 0.0)
+        self.flip = False
+        self.pcells = {}
+
+    def at(self, x, y, flip=False):
+        self.origin = (x, y)
+        self.flip = flip
+
+    def point(self, x, y):
+        return self.origin[0] + x, self.origin[1] + (-y if self.flip else y)
+
+    def box(self, layer, x1, y1, x2, y2):
+        xa, ya = self.point(x1, y1)
+        xb, yb = self.point(x2, y2)
+        shape = db.DBox(snap(min(xa, xb)), snap(min(ya, yb)), snap(max(xa, xb)), snap(max(ya, yb)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        gx, gy = self.point(x, y)
+        rotation = db.DTrans.M0 if self.flip else db.DTrans.R0
+        trans = db.DTrans(rotation, db.DVector(snap(gx), snap(gy)))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def label(self, layer, text, x, y):
+        gx, gy = self.point(x, y)
+        self.box(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(gx, gy))))
+
+    # contact on poly with its Metal1 pad
+    def poly_contact(self, x, y):
+        self.square(CONT, x, y, 0.16)
+        self.square(METAL1, x, y, 0.30)
+
+    # via from Metal1 to Metal2 with landing pads
+    def via1(self, x, y, tall=False):
+        self.square(VIA1, x, y, 0.19)
+        if tall:
+            self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        else:
+            self.square(METAL1, x, y, 0.30)
+        self.square(METAL2, x, y, PAD)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.19)
+        self.square(METAL2, x, y, PAD)
+        self.square(METAL3, x, y, PAD)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.19)
+        self.square(METAL3, x, y, PAD)
+        self.square(METAL4, x, y, PAD)
+
+    def via4(self, x, y):
+        self.square(VIA4, x, y, 0.19)
+        self.square(METAL4, x, y, PAD)
+        self.square(METAL5, x, y, PAD)
+
+    def hline(self, layer, x1, x2, y, width):
+        self.box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def mos_geometry(cell, layout):
+    """Finger and stripe positions of a kit MOS PCell, in its own um."""
+    def boxes(layer):
+        found = []
+        shapes = cell.begin_shapes_rec(layout.layer(*layer))
+        while not shapes.at_end():
+            found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+            shapes.next()
+        return found
+    active = max(boxes(ACTIV), key=lambda item: item.area())
+    fingers = sorted({(round(item.left, 3), round(item.right, 3)) for item in boxes(GATPOLY)})
+    stripes = sorted({round(item.center().x, 3) for item in boxes(METAL1) if item.height() > 0.3})
+    return active, fingers, stripes
+
+
+class Channel:
+    """Horizontal Metal2 tracks, one a net, fed by vertical Metal3 drops.
+
+    Drops are collected first and drawn once the band below has set the channel's height.
+    """
+
+    def __init__(self, canvas, nets):
+        self.canvas = canvas
+        self.nets = nets
+        self.tracks = {}
+        self.drops = []
+        self.labels = []
+
+    def place(self, y):
+        self.tracks = {net: y + index * TRACK_PITCH for index, net in enumerate(self.nets)}
+        self.top = y + (len(self.nets) - 1) * TRACK_PITCH
+
+    def blocker(self, net, x, y):
+        track = self.tracks[net]
+        for other_net, other_x, other_y in self.drops:
+            low, high = sorted((other_y, self.tracks[other_net]))
+            if abs(other_x - x) < DROP_PITCH - 1e-6 and low < max(y, track) + 0.6 and min(y, track) < high + 0.6:
+                return other_net
+        return None
+
+    # drop from a Metal2 landing at (x, y) to the net's track
+    def drop(self, net, x, y):
+        if self.tracks:
+            other = self.blocker(net, x, y)
+            if other:
+                raise SystemExit(f"drop for {net} at x={x:.2f}, y={y:.2f} runs into the drop for {other}")
+        self.drops.append((net, x, y))
+
+    def label(self, net):
+        self.labels.append(net)
+
+    def draw(self):
+        spans = {}
+        placed = []
+        for net, x, y in self.drops:
+            track = self.tracks[net]
+            for other_net, other_x, low, high in placed:
+                if abs(other_x - x) < DROP_PITCH - 1e-6 and low < max(y, track) + 0.6 and min(y, track) < high + 0.6:
+                    raise SystemExit(f"drop for {net} at x={x:.2f}, y={y:.2f} runs into the drop for {other_net}")
+            placed.append((net, x, min(y, track), max(y, track)))
+            self.canvas.via2(x, y)
+            self.canvas.vline(METAL3, x, y, track, DROP_WIDTH)
+            self.canvas.via2(x, track)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            self.canvas.hline(METAL2, low, high, self.tracks[net], TRACK_WIDTH)
+        for net in self.labels:
+            self.canvas.label(METAL2, net, spans[net][0], self.tracks[net])
+
+
+def terminal(canvas, channel, net, x, y, drop_x=None, stripe=False):
+    """Lift a Metal1 point to Metal2 and drop it to its track, jogging in Metal2 to drop_x.
+
+    A stripe terminal gets a narrow Metal2 stub that stops just past the via, because the
+    stripes of a short device are only 0.51 um apart.
+    """
+    if drop_x is None:
+        drop_x = x
+    if stripe:
+        canvas.square(VIA1, x, y, 0.19)
+        canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        end = x + 0.145 if drop_x < x else x - 0.145
+        canvas.box(METAL2, min(end, drop_x), y - 0.13, max(end, drop_x), y + 0.13)
+    else:
+        canvas.via1(x, y)
+        if abs(drop_x - x) > 1e-6:
+            canvas.hline(METAL2, x, drop_x, y, PAD)
+    channel.drop(net, drop_x, y)
+
+
+def guard_ring(canvas, x1, y1, x2, y2, width=0.8):
+    """Substrate tie ring: p+ active, contacts and Metal1, inside edges at the given box."""
+    sides = [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1, x1, y2),
+        (x2, y1, x2 + width, y2),
+    ]
+    for side in sides:
+        canvas.box(ACTIV, *side)
+        canvas.box(METAL1, *side)
+        canvas.box(PSD, side[0] - 0.1, side[1] - 0.1, side[2] + 0.1, side[3] + 0.1)
+    contact_row(canvas, x1 - width, x2 + width, y1 - width / 2, horizontal=True)
+    contact_row(canvas, x1 - width, x2 + width, y2 + width / 2, horizontal=True)
+    contact_row(canvas, y1, y2, x1 - width / 2, horizontal=False)
+    contact_row(canvas, y1, y2, x2 + width / 2, horizontal=False)
+
+
+def tie_strip(canvas, x1, x2, y, width=0.8, substrate=True):
+    """A straight tie: p+ to the substrate, or n+ in a well."""
+    canvas.box(ACTIV, x1, y - width / 2, x2, y + width / 2)
+    canvas.box(METAL1, x1, y - width / 2, x2, y + width / 2)
+    if substrate:
+        canvas.box(PSD, x1 - 0.1, y - width / 2 - 0.1, x2 + 0.1, y + width / 2 + 0.1)
+    contact_row(canvas, x1, x2, y, horizontal=True)
+
+
+def contact_row(canvas, start, end, across, horizontal):
+    count = int((end - start - 0.3) / 0.4) + 1
+    first = (start + end) / 2 - (count - 1) * 0.2
+    for index in range(count):
+        along = first + index * 0.4
+        if horizontal:
+            canvas.square(CONT, along, across, 0.16)
+        else:
+            canvas.square(CONT, across, along, 0.16)
+
+
+def gate_strap(canvas, x1, x2, top, outward=1):
+    """Poly bar joining finger ends beyond the active edge at 'top'."""
+    canvas.box(GATPOLY, x1, top + outward * 0.10, x2, top + outward * 0.58)
+    return top + outward * 0.38
+
+
+# Rectifier array
+
+def rectifier_array(canvas, channel, devices, x0, y0):
+    """Signal and replica pairs in two mirrored rows of 2-finger units, common centroid."""
+    pairs = [device for device in devices if device.model == "sg13_lv_nmos" and device.value("w") >= 100]
+    pairs.sort(key=lambda device: device.name)
+    if len(pairs) != 4:
+        raise SystemExit("the rectifier array expects four large pair devices")
+    fingers = int(pairs[0].params["ng"])
+    width = pairs[0].value("w") / fingers
+    length = pairs[0].params["l"]
+    units = fingers // 2
+
+    # interleave signal and replica units, ABCD DCBA ABCD over DCBA ABCD DCBA
+    signal = [device for device in pairs if device.nets[0] == pairs[0].nets[0]]
+    replica = [device for device in pairs if device not in signal]
+    order = [signal[0], replica[0], signal[1], replica[1]]
+    forward = list(range(4))
+    backward = forward[::-1]
+    per_row = units * 4 // 2
+    row_a = [order[(forward + backward)[index % 8]] for index in range(per_row)]
+    row_b = [order[(backward + forward)[index % 8]] for index in range(per_row)]
+    for device in pairs:
+        centroid = [index for index, unit in enumerate(row_a) if unit is device]
+        centroid += [index for index, unit in enumerate(row_b) if unit is device]
+        if len(centroid) != units or abs(sum(centroid) / units - (per_row - 1) / 2) > 1e-9:
+            raise SystemExit(f"{device.name} is not centred in the array")
+
+    dummies = 2
+    row = canvas.pcell("nmos", {"w": f"{width * (per_row * 2 + 2 * dummies):g}u", "l": length,
+                                "ng": str(per_row * 2 + 2 * dummies)})
+    active, poly, stripes = mos_geometry(row, canvas.layout)
+    top = active.height()
+    source = pairs[0].nets[2]
+    grounds = pairs[0].nets[3]
+    gates = [device.nets[1] for device in order]
+    drains = sorted({device.nets[0] for device in pairs})
+    gate_tracks = {net: top + 1.2 + index * 0.8 for index, net in enumerate(gates)}
+    row_b_bottom = top + 1.2 + 3 * 0.8 + 1.0
+    buses = {source: [1.0, top - 1.0], drains[0]: [top * 0.375], drains[1]: [top * 0.625]}
+    exits = {net: active.right + 3.2 + index * DROP_PITCH for index, net in enumerate([source] + drains)}
+
+    for units_in_row, flip, offset in ((row_a, False, -0.8), (row_b, True, 0.8)):
+        origin = y0 + (row_b_bottom + top if flip else 0.0)
+        canvas.at(x0, origin, flip)
+        canvas.place(row, 0, 0)
+
+        # source and drain stripes to their buses
+        for index, x in enumerate(stripes):
+            unit = (index - dummies - 1) // 2
+            if index % 2 == 1 and 0 <= unit < per_row and index > dummies:
+                nets = [units_in_row[unit].nets[0]]
+            else:
+                nets = [source]
+            for net in nets:
+                for y in buses[net]:
+                    canvas.square(VIA1, x, y, 0.19)
+                    canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        for net, heights in buses.items():
+            for y in heights:
+                canvas.hline(METAL2, active.left, exits[net], y, 0.6)
+                canvas.square(VIA2, exits[net], y, 0.19)
+                canvas.square(METAL3, exits[net], y, PAD)
+
+        # unit gates to the shared tracks between the rows
+        for unit, device in enumerate(units_in_row):
+            left = poly[dummies + 2 * unit][0]
+            right_edge = poly[dummies + 2 * unit + 1][1]
+            y = gate_strap(canvas, left, right_edge, top)
+            x = stripes[dummies + 2 * unit + 1] + offset
+            canvas.poly_contact(x, y)
+            track = gate_tracks[device.nets[1]]
+            local_track = row_b_bottom + top - track if flip else track
+            canvas.vline(METAL1, x, y, local_track, 0.3)
+            canvas.via1(x, local_track)
+
+        # dummy gates tied to their own source stripe, so the dummies are shorted out
+        for group, stripe in ((poly[:dummies], stripes[dummies // 2]), (poly[-dummies:], stripes[-1 - dummies // 2])):
+            y = gate_strap(canvas, group[0][0], group[-1][1], 0.0, outward=-1)
+            canvas.poly_contact(stripe, y)
+            canvas.vline(METAL1, stripe, y, 0.1, 0.16)
+
+    canvas.at(0, 0)
+
+    # gate tracks out to the left
+    left = x0 - 2.0 - 3 * DROP_PITCH
+    for index, net in enumerate(gates):
+        x = left + index * DROP_PITCH
+        canvas.hline(METAL2, x, x0 + active.right, y0 + gate_tracks[net], TRACK_WIDTH)
+        channel.drop(net, x, y0 + gate_tracks[net])
+
+    # bus exits joined up the right side
+    for net, x in exits.items():
+        lowest = min(buses[net])
+        highest = 2 * top + row_b_bottom - lowest
+        canvas.vline(METAL3, x0 + x, y0 + lowest, y0 + highest, DROP_WIDTH)
+        channel.drop(net, x0 + x, y0 + highest)
+
+    # guard ring, tied to ground
+    ring = (x0 - 1.6, y0 - 1.6, x0 + active.right + 1.6, y0 + 2 * top + row_b_bottom + 1.6)
+    guard_ring(canvas, *ring)
+    terminal(canvas, channel, grounds, ring[0] + 2.0, ring[3] + 0.4)
+    return ring
+
+
+# Bias rows
+
+def bias_row(canvas, channel, units, x0, y0):
+    """Unit current sources of one gate in a single multi-finger device, drains paired on stripes."""
+    groups = {}
+    for device in units:
+        groups.setdefault(device.nets[0], []).append(device)
+    gate = units[0].nets[1]
+    ground = units[0].nets[2]
+    odd = [net for net, members in groups.items() if len(members) % 2]
+    even = [net for net, members in groups.items() if not len(members) % 2]
+    if len(odd) > 1:
+        raise SystemExit(f"bias row of {gate}: more than one drain with an odd unit count")
+
+    # stripe nets: an odd group starts the row on its outer stripe
+    drains = []
+    for net in odd + even:
+        drains += [net] * ((len(groups[net]) + 1) // 2)
+    stripe_nets = []
+    if odd:
+        stripe_nets = [drains.pop(0), ground]
+    else:
+        stripe_nets = [ground]
+    for net in drains:
+        stripe_nets += [net, ground]
+    count = len(stripe_nets) - 1
+
+    unit = units[0]
+    row = canvas.pcell("nmos", {"w": f"{unit.value('w') * count:g}u", "l": unit.params["l"], "ng": str(count)})
+    active, poly, stripes = mos_geometry(row, canvas.layout)
+    top = active.height()
+    canvas.at(x0, y0)
+    canvas.place(row, 0, 0)
+
+    # gate bar with the diode's contact over its drain stripe
+    diode = stripe_nets.index(gate)
+    y = gate_strap(canvas, min(poly[0][0], stripes[diode] - 0.15), poly[-1][1], top)
+    canvas.poly_contact(stripes[diode], y)
+    canvas.vline(METAL1, stripes[diode], top - 0.1, y, 0.16)
+    canvas.via1(stripes[diode], y)
+    gate_pad = (x0 + stripes[diode], y0 + y)
+
+    # grounded stripes down to the ring, drains to their buses
+    others = [net for net in dict.fromkeys(stripe_nets) if net not in (gate, ground)]
+    bus_y = {net: top * (index + 1) / (len(others) + 1) for index, net in enumerate(others)}
+    exit_x = active.right + 1.2
+    for x, net in zip(stripes, stripe_nets):
+        if net == ground:
+            canvas.box(METAL1, x - 0.08, -1.2, x + 0.08, 0.2)
+        elif net in bus_y:
+            canvas.square(VIA1, x, bus_y[net], 0.19)
+            canvas.box(METAL1, x - 0.105, bus_y[net] - 0.145, x + 0.105, bus_y[net] + 0.145)
+    canvas.at(0, 0)
+    for index, (net, y) in enumerate(bus_y.items()):
+        x = x0 + exit_x + index * DROP_PITCH
+        canvas.hline(METAL2, x0 + stripes[0], x, y0 + y, 0.3)
+        channel.drop(net, x, y0 + y)
+    canvas.hline(METAL2, gate_pad[0], x0 - 1.2, gate_pad[1], PAD)
+    channel.drop(gate, x0 - 1.2, gate_pad[1])
+
+    # guard ring, tied to ground
+    ring = (x0 - 2.0, y0 - 1.2, x0 + exit_x + len(bus_y) * DROP_PITCH, y0 + top + 1.2)
+    guard_ring(canvas, *ring)
+    terminal(canvas, channel, ground, ring[0] + 2.0, ring[3] + 0.4)
+    return ring
+
+
+# Comparator input pair
+
+def input_pair(canvas, channel, pair, ground, x0, y0):
+    """ABBA pair on one diffusion, with a dummy finger at each end shorted to the outer drain."""
+    first, second = pair
+    if int(first.params["ng"]) != 2:
+        raise SystemExit("the input pair layout expects two fingers a device")
+    finger = first.value("w") / 2
+    cell = canvas.pcell("nmos", {"w": f"{finger * 6:g}u", "l": first.params["l"], "ng": "6"})
+    active, poly, stripes = mos_geometry(cell, canvas.layout)
+    top = active.height()
+    drain_a, drain_b, tail = first.nets[0], second.nets[0], first.nets[2]
+    stripe_nets = [drain_a, drain_a, tail, drain_b, tail, drain_a, drain_a]
+    finger_gates = [None, first.nets[1], second.nets[1], second.nets[1], first.nets[1], None]
+    buses = {tail: 1.0, drain_a: top / 2, drain_b: top - 1.0}
+    tracks = {first.nets[1]: top + 1.2, second.nets[1]: top + 2.0}
+    canvas.at(x0, y0)
+    canvas.place(cell, 0, 0)
+
+    # stripes to their buses
+    for x, net in zip(stripes, stripe_nets):
+        canvas.square(VIA1, x, buses[net], 0.19)
+        canvas.box(METAL1, x - 0.105, buses[net] - 0.145, x + 0.105, buses[net] + 0.145)
+    exits = {net: active.right + 3.0 + index * DROP_PITCH for index, net in enumerate(buses)}
+    for net, y in buses.items():
+        canvas.hline(METAL2, active.left, exits[net], y, 0.6)
+
+    # gates up to their tracks, dummies down to the ring
+    for (left, right), net in zip(poly, finger_gates):
+        centre = (left + right) / 2
+        if net is None:
+            outer = stripes[0] if left < stripes[1] else stripes[-1]
+            y = gate_strap(canvas, min(left, outer - 0.15), max(right, outer + 0.15), 0.0, outward=-1)
+            canvas.poly_contact(outer, y)
+            canvas.vline(METAL1, outer, y, 0.1, 0.16)
+        else:
+            y = gate_strap(canvas, left, right, top)
+            canvas.poly_contact(centre, y)
+            canvas.vline(METAL1, centre, y, tracks[net], 0.3)
+            canvas.via1(centre, tracks[net])
+    gate_exits = {net: -3.0 - index * DROP_PITCH for index, net in enumerate(tracks)}
+    for net, y in tracks.items():
+        canvas.hline(METAL2, gate_exits[net], poly[-1][1], y, TRACK_WIDTH)
+    canvas.at(0, 0)
+    for net, y in buses.items():
+        channel.drop(net, x0 + exits[net], y0 + y)
+    for net, y in tracks.items():
+        channel.drop(net, x0 + gate_exits[net], y0 + y)
+
+    # guard ring, tied to ground
+    ring = (x0 - 1.2, y0 - 1.2, x0 + active.right + 1.2, y0 + top + 2.8)
+    guard_ring(canvas, *ring)
+    terminal(canvas, channel, ground, ring[0] + 1.0, ring[3] + 0.4)
+    return (ring[0] - 4.0 - DROP_PITCH, ring[1], x0 + exits[drain_b], ring[3])
+
+
+# Single devices
+
+def device_row(canvas, channel, devices, tie_net, x0, y0, well=False):
+    """Single-finger devices in a row, each terminal dropped to its own track, with a tie strip below."""
+    x = x0 + 1.2
+    for device in devices:
+        kind = "pmos" if device.model == "sg13_lv_pmos" else "nmos"
+        cell = canvas.pcell(kind, {"w": device.params["w"], "l": device.params["l"], "ng": "1"})
+        active, poly, stripes = mos_geometry(cell, canvas.layout)
+        top = active.height()
+        canvas.at(x, y0)
+        canvas.place(cell, 0, 0)
+
+        # gate pad above the finger
+        left, right = poly[0]
+        centre = (left + right) / 2
+        half = max((right - left) / 2, 0.15)
+        canvas.box(GATPOLY, centre - half, top + 0.10, centre + half, top + 0.58)
+        canvas.poly_contact(centre, top + 0.38)
+        canvas.at(0, 0)
+        drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
+        middle = y0 + min(top / 2, top - 0.25)
+        terminal(canvas, channel, source, x + stripes[0], middle, x + stripes[0] - 0.8, stripe=True)
+        terminal(canvas, channel, drain, x + stripes[-1], middle, x + stripes[-1] + 0.8, stripe=True)
+        terminal(canvas, channel, gate, x + centre, y0 + top + 0.38)
+        x += active.width() + 2.8
+
+    # body tie below the row
+    end = x - 1.2
+    tie_strip(canvas, x0 - 1.0, end, y0 - 1.2, substrate=not well)
+    terminal(canvas, channel, tie_net, x0 - 0.6, y0 - 1.2)
+    height = max(device.value("w") for device in devices)
+    if well:
+        canvas.box(NWELL, x0 - 1.6, y0 - 2.0, end + 0.6, y0 + height + 0.8)
+    return (x0 - 1.6, y0 - 2.0, end + 0.6, y0 + height + 1.0)
+
+
+# Resistors and capacitors
+
+def resistor_row(canvas, channel, resistors, x0, y0):
+    """Poly resistors standing on the channel; top terminals jog right and drop beside the body."""
+    x = x0
+    for device in resistors:
+        cell = canvas.pcell("rppd", {"w": device.params["w"], "l": device.params["l"], "b": device.params.get("b", "0")})
+        frame = cell.dbbox()
+        pins = []
+        shapes = cell.begin_shapes_rec(canvas.layout.layer(*PIN[METAL1]))
+        while not shapes.at_end():
+            pins.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+            shapes.next()
+        pins.sort(key=lambda pin: (pin.center().y, pin.center().x))
+
+        # each terminal drops straight down from the bottom, or beside the body from the top
+        def drops(x):
+            origin = x - frame.left
+            for pin, net in zip(pins, device.nets[:2]):
+                px, py = origin + pin.center().x, y0 + pin.center().y
+                beside = px if pin.center().y < frame.bottom + 1.0 else x + frame.width() + 0.8
+                yield net, px, py, beside
+
+        while any(channel.blocker(net, beside, py) for net, _, py, beside in drops(x)):
+            x += 0.4
+        canvas.place(cell, x - frame.left, y0)
+        for net, px, py, beside in drops(x):
+            terminal(canvas, channel, net, px, py, beside)
+        x += frame.width() + 2.4
+    return x
+
+
+def capacitor(canvas, channel, units, x0, y0, plate_label):
+    """Parallel MIM units stacked in a column, plates joined, dropped once from the lowest unit."""
+    top_net, bottom_net = units[0].nets[0], units[0].nets[1]
+    width = units[0].value("w")
+    y = y0
+    for index, device in enumerate(units):
+        cell = canvas.pcell("cmim", {"w": device.params["w"], "l": device.params["l"]})
+        canvas.place(cell, x0, y)
+        if index:
+            canvas.box(METAL5, x0 - 0.6, y - 2.0, x0 + width + 0.6, y)
+            canvas.box(TOPMETAL1, x0 + width / 2 - 5.0, y - 3.0, x0 + width / 2 + 5.0, y + 1.0)
+        y += device.value("l") + 2.0
+
+    # bottom plate
+    canvas.box(METAL5, x0 + 1.0, y0 - 3.6, x0 + 3.0, y0)
+    canvas.via4(x0 + 2.0, y0 - 2.6)
+    canvas.via3(x0 + 2.0, y0 - 2.6)
+    channel.drop(bottom_net, x0 + 2.0, y0 - 2.6)
+
+    # top plate, labelled where it is a port and nothing else
+    if plate_label:
+        canvas.label(TOPMETAL1, top_net, x0 + width / 2, y0 + units[0].value("l") / 2)
+        return x0 + width + 0.6
+    island = x0 + width + 1.6
+    canvas.box(TOPMETAL1, x0 + width - 3.0, y0 + 1.0, island + 2.0, y0 + 3.0)
+    canvas.box(METAL5, island, y0 - 1.0, island + 2.0, y0 + 3.0)
+    canvas.square(TOPVIA1, island + 1.0, y0 + 2.0, 0.42)
+    canvas.via4(island + 1.0, y0)
+    canvas.via3(island + 1.0, y0)
+    channel.drop(top_net, island + 1.0, y0)
+    return island + 2.0
+
+
+# Top cell
+
+PORTS = []
+
+
+def build(folder):
+    load_kit()
+    subcircuits = read_subcircuits(folder)
+    PORTS[:] = subcircuits[TOP]["ports"]
+    devices = flatten(subcircuits, TOP)
+    ground = "grx"
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    canvas = Canvas(layout, layout.create_cell(TOP))
+
+    # sort the devices into their groups
+    mos = [device for device in devices if device.model in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    pairs = [device for device in mos if device.value("w") >= 100]
+    inputs = [device for device in mos if device not in pairs and device.model == "sg13_lv_nmos"
+              and int(device.params["ng"]) == 2 and device.value("l") >= 1]
+    units = [device for device in mos if device.model == "sg13_lv_nmos" and device.params["ng"] == "1"
+             and device.value("w") == 2 and device.value("l") == 2 and device.nets[2] == ground]
+    bias_gates = list(dict.fromkeys(device.nets[1] for device in units))
+    singles = [device for device in mos if device not in pairs + inputs + units]
+    resistors = [device for device in devices if device.model == "rppd"]
+    capacitors = [device for device in devices if device.model == "cap_cmim"]
+    unknown = [device.name for device in devices if device.model not in
+               ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")]
+    if unknown:
+        raise SystemExit(f"no layout for {', '.join(unknown)}")
+
+    # one channel track a net
+    nets = [ground, "vdd"]
+    for device in devices:
+        nets += [net for net in device.nets if net not in nets and net not in ("inp", "inn")]
+    channel = Channel(canvas, nets)
+
+    # lower band: arrays and devices under the channel
+    frames = [rectifier_array(canvas, channel, pairs, 6.0, 3.0)]
+    for gate in bias_gates:
+        row = [device for device in units if device.nets[1] == gate]
+        frames.append(bias_row(canvas, channel, row, frames[-1][2] + 8.0, 3.0))
+    inputs.sort(key=lambda device: device.name)
+    frames.append(input_pair(canvas, channel, inputs, ground, frames[-1][2] + 10.0, 3.0))
+    nmos = [device for device in singles if device.model == "sg13_lv_nmos"]
+    pmos = [device for device in singles if device.model == "sg13_lv_pmos"]
+    frames.append(device_row(canvas, channel, nmos, ground, frames[-1][2] + 4.0, 4.0))
+    frames.append(device_row(canvas, channel, pmos, "vdd", frames[-1][2] + 5.0, 4.0, well=True))
+    channel.place(max(frame[3] for frame in frames) + 3.0)
+
+    # upper band: capacitors, then resistors between them and the channel
+    resistor_base = channel.top + 3.0
+    tallest = max(canvas.pcell("rppd", {"w": d.params["w"], "l": d.params["l"], "b": d.params.get("b", "0")})
+                  .dbbox().height() for d in resistors)
+    mim_base = resistor_base + tallest + 8.0
+    groups = {}
+    for device in capacitors:
+        groups.setdefault((device.nets[0], device.nets[1], device.params["w"], device.params["l"]), []).append(device)
+    uses = {}
+    for device in devices:
+        for net in device.nets:
+            uses[net] = uses.get(net, 0) + 1
+    x = 6.0
+    for key in sorted(groups, key=lambda key: (-groups[key][0].value("w"), key)):
+        units = sorted(groups[key], key=lambda device: device.name)
+        top_net, bottom_net, width = key[0], key[1], units[0].value("w")
+        plate_label = top_net in PORTS and uses[top_net] == len(units)
+        while (channel.blocker(bottom_net, x + 2.0, mim_base)
+               or (not plate_label and channel.blocker(top_net, x + width + 2.6, mim_base))):
+            x += 0.4
+        x = capacitor(canvas, channel, units, x, mim_base, plate_label) + 8.0
+    resistor_row(canvas, channel, resistors, 6.0, resistor_base)
+
+    # tracks and port labels
+    for port in PORTS:
+        if port in channel.nets:
+            channel.label(port)
+    channel.draw()
+    canvas.channel = channel
+    return layout
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the RX core.")
+    parser.add_argument("--gds", default=os.path.join(ROOT, "build", "rx_core.gds"))
+    parser.add_argument("--spice", default=os.path.join(ROOT, "spice"), help="folder of the schematics")
+    args = parser.parse_args()
+    print(f"rx_core: reading {', '.join(os.path.basename(path) for path in SCHEMATICS)} from {args.spice}")
+    layout = build(args.spice)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    layout.write(args.gds)
+    frame = layout.top_cell().dbbox()
+    print(f"rx_core: wrote {args.gds}, {frame.width():.1f} um x {frame.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
