@@ -2,8 +2,10 @@
 
 CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test signoff pending
+.PHONY: link test coupler-test measure-test layout signoff pending
 
 link:
 	signoff sim $(CONFIG) link --corner tt
@@ -25,7 +27,11 @@ coupler-test:
 measure-test:
 	bash tests/measure_test.sh
 
-signoff:
+# the drawn RX core and its picture; sign-off reads the GDS
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/rx_core.py --gds build/rx_core.gds --png doc/rx_core_layout.png
+
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -420,12 +420,12 @@ def rectifier_array(canvas, channel, devices, x0, y0):
     # bus exits joined up the right side
     for net, x in exits.items():
         lowest = min(buses[net])
-        highest = 2 * top + row_b_bottom - lowest
+        highest = row_b_bottom + top - lowest
         canvas.vline(METAL3, x0 + x, y0 + lowest, y0 + highest, DROP_WIDTH)
         channel.drop(net, x0 + x, y0 + highest)
 
     # guard ring, tied to ground
-    ring = (x0 - 1.6, y0 - 1.6, x0 + active.right + 1.6, y0 + 2 * top + row_b_bottom + 1.6)
+    ring = (x0 - 1.6, y0 - 1.6, x0 + active.right + 1.6, y0 + row_b_bottom + top + 1.6)
     guard_ring(canvas, *ring)
     terminal(canvas, channel, grounds, ring[0] + 2.0, ring[3] + 0.4)
     return ring
@@ -740,10 +740,34 @@ def build(folder):
     return layout
 
 
+def render(gds, png, width=1200):
+    """Picture of the drawn core in the kit's colours, text layers hidden."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    hidden = {(63, 0), (51, 0), (52, 0), (40, 0)} | set(PIN.values()) | set(TEXT.values())
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        info = view.cellview(0).layout().get_info(node.layer_index()) if node.layer_index() >= 0 else None
+        if info is None or (info.layer, info.datatype) in hidden:
+            node.visible = False
+        layers.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    frame = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png, width, int(width * frame.height() / frame.width()) + 20)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the RX core.")
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "rx_core.gds"))
     parser.add_argument("--spice", default=os.path.join(ROOT, "spice"), help="folder of the schematics")
+    parser.add_argument("--png", help="also write a picture of the layout here")
     args = parser.parse_args()
     print(f"rx_core: reading {', '.join(os.path.basename(path) for path in SCHEMATICS)} from {args.spice}")
     layout = build(args.spice)
@@ -751,6 +775,9 @@ def main():
     layout.write(args.gds)
     frame = layout.top_cell().dbbox()
     print(f"rx_core: wrote {args.gds}, {frame.width():.1f} um x {frame.height():.1f} um")
+    if args.png:
+        render(args.gds, args.png)
+        print(f"rx_core: wrote {args.png}")
 
 
 if __name__ == "__main__":
