@@ -374,16 +374,12 @@ def rectifier_array(canvas, channel, devices, x0, y0):
         canvas.place(row, 0, 0)
 
         # source and drain stripes to their buses
+        drain_stripes = {dummies + 1 + 2 * unit: device for unit, device in enumerate(units_in_row)}
         for index, x in enumerate(stripes):
-            unit = (index - dummies - 1) // 2
-            if index % 2 == 1 and 0 <= unit < per_row and index > dummies:
-                nets = [units_in_row[unit].nets[0]]
-            else:
-                nets = [source]
-            for net in nets:
-                for y in buses[net]:
-                    canvas.square(VIA1, x, y, 0.19)
-                    canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            net = drain_stripes[index].nets[0] if index in drain_stripes else source
+            for y in buses[net]:
+                canvas.square(VIA1, x, y, 0.19)
+                canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         for net, heights in buses.items():
             for y in heights:
                 canvas.hline(METAL2, active.left, exits[net], y, 0.6)
