@@ -693,11 +693,11 @@ def build(folder):
 
     # lower band: arrays and devices under the channel
     frames = [rectifier_array(canvas, channel, pairs, 6.0, 3.0)]
+    inputs.sort(key=lambda device: device.name)
+    frames.append(input_pair(canvas, channel, inputs, ground, frames[-1][2] + 9.0, 3.0))
     for gate in bias_gates:
         row = [device for device in units if device.nets[1] == gate]
-        frames.append(bias_row(canvas, channel, row, frames[-1][2] + 8.0, 3.0))
-    inputs.sort(key=lambda device: device.name)
-    frames.append(input_pair(canvas, channel, inputs, ground, frames[-1][2] + 10.0, 3.0))
+        frames.append(bias_row(canvas, channel, row, frames[-1][2] + 6.0, 3.0))
     nmos = [device for device in singles if device.model == "sg13_lv_nmos"]
     pmos = [device for device in singles if device.model == "sg13_lv_pmos"]
     frames.append(device_row(canvas, channel, nmos, ground, frames[-1][2] + 4.0, 4.0))
