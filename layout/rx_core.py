@@ -366,7 +366,7 @@ def rectifier_array(canvas, channel, devices, x0, y0):
     gate_tracks = {net: top + 1.2 + index * 0.8 for index, net in enumerate(gates)}
     row_b_bottom = top + 1.2 + 3 * 0.8 + 1.0
     buses = {source: [1.0, top - 1.0], drains[0]: [top * 0.375], drains[1]: [top * 0.625]}
-    exits = {net: active.right + 3.2 + index * DROP_PITCH for index, net in enumerate([source] + drains)}
+    exits = {net: active.right + 3.2 + index * DROP_PITCH for index, net in enumerate([drains[0], source, drains[1]])}
 
     for units_in_row, flip, offset in ((row_a, False, -0.8), (row_b, True, 0.8)):
         origin = y0 + (row_b_bottom + top if flip else 0.0)
@@ -382,7 +382,7 @@ def rectifier_array(canvas, channel, devices, x0, y0):
                 canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
         for net, heights in buses.items():
             for y in heights:
-                canvas.hline(METAL2, active.left, exits[net], y, 0.6)
+                canvas.hline(METAL2, active.left, exits[net], y, 0.3)
                 canvas.square(VIA2, exits[net], y, 0.19)
                 canvas.square(METAL3, exits[net], y, PAD)
 
@@ -686,7 +686,9 @@ def build(folder):
         raise SystemExit(f"no layout for {', '.join(unknown)}")
 
     # one channel track a net
-    nets = [ground, "vdd"]
+    # the envelope pair sits on quiet tracks, apart from each other
+    envelope = pairs[0].nets[0], pairs[-1].nets[0]
+    nets = [envelope[0], ground, envelope[1], "vdd"]
     for device in devices:
         nets += [net for net in device.nets if net not in nets and net not in ("inp", "inn")]
     channel = Channel(canvas, nets)
