@@ -7,7 +7,6 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCHEMATICS = ["spice/rx_core.spice", "spice/rx_rectifier.spice", "spice/rx_comparator.spice"]
 TOP = "rx_core"
 
 # GDS layers
@@ -66,28 +65,30 @@ class Device:
         return float(text) * 1e6
 
 
-def read_subcircuits(folder):
-    subcircuits = {}
-    for path in SCHEMATICS:
-        lines = []
-        with open(os.path.join(folder, os.path.basename(path))) as handle:
-            for raw in handle:
-                line = raw.split("$")[0].rstrip()
-                if line.startswith("+") and lines:
-                    lines[-1] += " " + line[1:]
-                elif line and not line.startswith("*"):
-                    lines.append(line)
-        current = None
-        for line in lines:
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = {"ports": words[2:], "lines": []}
-                subcircuits[words[1]] = current
-            elif head == ".ends":
-                current = None
-            elif current is not None and not head.startswith("."):
-                current["lines"].append(words)
+def read_subcircuits(path, subcircuits=None):
+    """Subcircuits of a SPICE file and of the files it includes."""
+    subcircuits = {} if subcircuits is None else subcircuits
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".include":
+            read_subcircuits(os.path.join(os.path.dirname(path), words[1].strip("'\"")), subcircuits)
+        elif head == ".subckt":
+            current = {"ports": words[2:], "lines": []}
+            subcircuits[words[1]] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("."):
+            current["lines"].append(words)
     return subcircuits
 
 
@@ -657,9 +658,9 @@ def capacitor(canvas, channel, units, x0, y0, plate_label):
 PORTS = []
 
 
-def build(folder):
+def build(schematic):
     load_kit()
-    subcircuits = read_subcircuits(folder)
+    subcircuits = read_subcircuits(schematic)
     PORTS[:] = subcircuits[TOP]["ports"]
     devices = flatten(subcircuits, TOP)
     ground = "grx"
@@ -764,11 +765,11 @@ def render(gds, png, width=1200):
 def main():
     parser = argparse.ArgumentParser(description="Draw the RX core.")
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "rx_core.gds"))
-    parser.add_argument("--spice", default=os.path.join(ROOT, "spice"), help="folder of the schematics")
-    parser.add_argument("--png", help="also write a picture of the layout here")
+    parser.add_argument("--schematic", default=os.path.join(ROOT, "spice", TOP + ".spice"))
+    parser.add_argument("--png", help="also write a picture of the layout here (the committed doc/ picture is made so)")
     args = parser.parse_args()
-    print(f"rx_core: reading {', '.join(os.path.basename(path) for path in SCHEMATICS)} from {args.spice}")
-    layout = build(args.spice)
+    print(f"rx_core: reading {args.schematic} and its includes")
+    layout = build(args.schematic)
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     layout.write(args.gds)
     frame = layout.top_cell().dbbox()
