@@ -658,7 +658,7 @@ def capacitor(canvas, channel, units, x0, y0, plate_label):
 PORTS = []
 
 
-def build(schematic):
+def build(schematic, lifts=None):
     load_kit()
     subcircuits = read_subcircuits(schematic)
     PORTS[:] = subcircuits[TOP]["ports"]
@@ -694,17 +694,18 @@ def build(schematic):
         nets += [net for net in device.nets if net not in nets and net not in ("inp", "inn")]
     channel = Channel(canvas, nets)
 
-    # lower band: arrays and devices under the channel
-    frames = [rectifier_array(canvas, channel, pairs, 6.0, 3.0)]
+    # lower band: arrays and devices under the channel, each lifted to meet it
+    lifts = lifts or [0.0] * (4 + len(bias_gates))
+    frames = [rectifier_array(canvas, channel, pairs, 6.0, 3.0 + lifts[0])]
     inputs.sort(key=lambda device: device.name)
-    frames.append(input_pair(canvas, channel, inputs, ground, frames[-1][2] + 9.0, 3.0))
-    for gate in bias_gates:
+    frames.append(input_pair(canvas, channel, inputs, ground, frames[-1][2] + 9.0, 3.0 + lifts[1]))
+    for index, gate in enumerate(bias_gates):
         row = [device for device in units if device.nets[1] == gate]
-        frames.append(bias_row(canvas, channel, row, frames[-1][2] + 6.0, 3.0))
+        frames.append(bias_row(canvas, channel, row, frames[-1][2] + 6.0, 3.0 + lifts[2 + index]))
     nmos = [device for device in singles if device.model == "sg13_lv_nmos"]
     pmos = [device for device in singles if device.model == "sg13_lv_pmos"]
-    frames.append(device_row(canvas, channel, nmos, ground, frames[-1][2] + 4.0, 4.0))
-    frames.append(device_row(canvas, channel, pmos, "vdd", frames[-1][2] + 5.0, 4.0, well=True))
+    frames.append(device_row(canvas, channel, nmos, ground, frames[-1][2] + 4.0, 4.0 + lifts[len(frames)]))
+    frames.append(device_row(canvas, channel, pmos, "vdd", frames[-1][2] + 5.0, 4.0 + lifts[len(frames)], well=True))
     channel.place(max(frame[3] for frame in frames) + 3.0)
 
     # upper band: capacitors, then resistors between them and the channel
@@ -735,8 +736,7 @@ def build(schematic):
         if port in channel.nets:
             channel.label(port)
     channel.draw()
-    canvas.channel = channel
-    return layout
+    return layout, frames
 
 
 def render(gds, png, width=1200):
@@ -769,7 +769,11 @@ def main():
     parser.add_argument("--png", help="also write a picture of the layout here (the committed doc/ picture is made so)")
     args = parser.parse_args()
     print(f"rx_core: reading {args.schematic} and its includes")
-    layout = build(args.schematic)
+    layout, frames = build(args.schematic)
+
+    # redraw with the lower blocks raised to the channel, which keeps their drops short
+    top = max(frame[3] for frame in frames)
+    layout, _ = build(args.schematic, [top - frame[3] for frame in frames])
     os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
     layout.write(args.gds)
     frame = layout.top_cell().dbbox()
