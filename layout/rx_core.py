@@ -30,7 +30,7 @@ PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), TOPMETAL1: (126, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), TOPMETAL1: (126, 25)}
 
 # Wiring pitches (um)
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.4
 DROP_WIDTH = 0.3
 DROP_PITCH = 0.8
@@ -687,11 +687,19 @@ def build(schematic, lifts=None):
         raise SystemExit(f"no layout for {', '.join(unknown)}")
 
     # one channel track a net
-    # the envelope pair sits on quiet tracks, apart from each other
+    # one track a net: the envelope pair on quiet tracks, other partners at opposite ends
     envelope = pairs[0].nets[0], pairs[-1].nets[0]
     nets = [envelope[0], ground, envelope[1], "vdd"]
     for device in devices:
         nets += [net for net in device.nets if net not in nets and net not in ("inp", "inn")]
+    partners = {}
+    for net in nets:
+        for first, second in (("_a", "_b"), ("_p", "_n"), ("_rp", "_rn")):
+            if net.endswith(second) and net[:-len(second)] + first in nets:
+                partners[net] = net[:-len(second)] + first
+    lower = [net for net in nets[4:] if net in partners.values()]
+    upper = [net for net in nets[4:] if net in partners]
+    nets = nets[:4] + lower + [net for net in nets[4:] if net not in lower + upper] + upper
     channel = Channel(canvas, nets)
 
     # lower band: arrays and devices under the channel, each lifted to meet it
