@@ -3,10 +3,14 @@
 .subckt rx_rectifier inp inn rect ref vdd grx ibias
 
 * Input coupling
-* 80u x 80u MIM, about 9.6 pF, over ten times the 0.7 pF gate load. The
+* 80u x 80u of MIM, about 9.6 pF, over ten times the 0.7 pF gate load. The
 * gates see 95% of the coil voltage, and the Cc mismatch hardly reaches them.
-xccp inp gate_p cap_cmim w=80u l=80u
-xccn inn gate_n cap_cmim w=80u l=80u
+* Each is drawn as two 80u x 40u units because one MIM may not exceed
+* 5625 um^2 (MIM.g).
+xccpa inp gate_p cap_cmim w=80u l=40u
+xccpb inp gate_p cap_cmim w=80u l=40u
+xccna inn gate_n cap_cmim w=80u l=40u
+xccnb inn gate_n cap_cmim w=80u l=40u
 
 * Gate bias resistors
 * about 20 kohm, far above the 110 ohm gate reactance at 2 GHz
@@ -18,8 +22,10 @@ xrgn gate_n bias_mid grx rppd w=0.5u l=40u b=0
 * bias resistors. Tied straight to their bias they followed the source node
 * through their gate capacitance, while the signal gates did not, and the
 * threshold sagged for some 30 ns after each envelope edge.
-xcrp gate_rp grx cap_cmim w=80u l=80u
-xcrn gate_rn grx cap_cmim w=80u l=80u
+xcrpa gate_rp grx cap_cmim w=80u l=40u
+xcrpb gate_rp grx cap_cmim w=80u l=40u
+xcrna gate_rn grx cap_cmim w=80u l=40u
+xcrnb gate_rn grx cap_cmim w=80u l=40u
 xrgrp gate_rp ibias grx rppd w=0.5u l=40u b=0
 xrgrn gate_rn bias_low grx rppd w=0.5u l=40u b=0
 
