@@ -471,7 +471,9 @@ def bias_row(canvas, channel, units, x0, y0):
     gate_pad = (x0 + stripes[diode], y0 + y)
 
     # grounded stripes down to the ring, drains to their buses
-    others = [net for net in dict.fromkeys(stripe_nets) if net not in (gate, ground)]
+    # the diode's own stripe reaches the gate bar, so its net needs a bus only for further stripes
+    others = [net for net in dict.fromkeys(stripe_nets) if net != ground
+              and (net != gate or stripe_nets.count(gate) > 1)]
     bus_y = {net: top * (index + 1) / (len(others) + 1) for index, net in enumerate(others)}
     exit_x = active.right + 1.2
     for x, net in zip(stripes, stripe_nets):
@@ -483,7 +485,7 @@ def bias_row(canvas, channel, units, x0, y0):
     canvas.at(0, 0)
     for index, (net, y) in enumerate(bus_y.items()):
         x = x0 + exit_x + index * DROP_PITCH
-        canvas.hline(METAL2, x0 + stripes[0], x, y0 + y, 0.3)
+        canvas.hline(METAL2, x0 + stripes[0], x, y0 + y, 0.26)
         channel.drop(net, x, y0 + y)
     canvas.hline(METAL2, gate_pad[0], x0 - 1.2, gate_pad[1], PAD)
     channel.drop(gate, x0 - 1.2, gate_pad[1])
@@ -675,9 +677,14 @@ def build(schematic, lifts=None):
     pairs = [device for device in mos if device.value("w") >= 100]
     inputs = [device for device in mos if device not in pairs and device.model == "sg13_lv_nmos"
               and int(device.params["ng"]) == 2 and device.value("l") >= 1]
+    # grounded mirror units of one size, four or more on a diode's gate, make a bias row
+    diodes = {device.nets[1]: (device.params["w"], device.params["l"]) for device in mos
+              if device.model == "sg13_lv_nmos" and device.params["ng"] == "1"
+              and device.nets[0] == device.nets[1] and device.nets[2] == ground}
     units = [device for device in mos if device.model == "sg13_lv_nmos" and device.params["ng"] == "1"
-             and device.value("w") == 2 and device.value("l") == 2 and device.nets[2] == ground]
-    bias_gates = list(dict.fromkeys(device.nets[1] for device in units))
+             and device.nets[2] == ground and diodes.get(device.nets[1]) == (device.params["w"], device.params["l"])]
+    bias_gates = [gate for gate in diodes if sum(device.nets[1] == gate for device in units) >= 4]
+    units = [device for device in units if device.nets[1] in bias_gates]
     singles = [device for device in mos if device not in pairs + inputs + units]
     resistors = [device for device in devices if device.model == "rppd"]
     capacitors = [device for device in devices if device.model == "cap_cmim"]
