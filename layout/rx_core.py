@@ -162,13 +162,15 @@ class Canvas:
         self.square(METAL1, x, y, 0.30)
 
     # via from Metal1 to Metal2 with landing pads
-    def via1(self, x, y, tall=False):
+    def via1(self, x, y):
         self.square(VIA1, x, y, 0.19)
-        if tall:
-            self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        else:
-            self.square(METAL1, x, y, 0.30)
+        self.square(METAL1, x, y, 0.30)
         self.square(METAL2, x, y, PAD)
+
+    # via onto a 0.16 um source or drain stripe, widened only where the via sits
+    def stripe_via(self, x, y):
+        self.square(VIA1, x, y, 0.19)
+        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
 
     def via2(self, x, y):
         self.square(VIA2, x, y, 0.19)
@@ -224,11 +226,12 @@ class Channel:
         self.tracks = {net: y + index * TRACK_PITCH for index, net in enumerate(self.nets)}
         self.top = y + (len(self.nets) - 1) * TRACK_PITCH
 
-    def blocker(self, net, x, y):
-        track = self.tracks[net]
-        for other_net, other_x, other_y in self.drops:
-            low, high = sorted((other_y, self.tracks[other_net]))
-            if abs(other_x - x) < DROP_PITCH - 1e-6 and low < max(y, track) + 0.6 and min(y, track) < high + 0.6:
+    def blocker(self, net, x, y, drops=None):
+        """The net of a drop that a new one from (x, y) would run into, or None."""
+        low, high = sorted((y, self.tracks[net]))
+        for other_net, other_x, other_y in self.drops if drops is None else drops:
+            other_low, other_high = sorted((other_y, self.tracks[other_net]))
+            if abs(other_x - x) < DROP_PITCH - 1e-6 and other_low < high + 0.6 and low < other_high + 0.6:
                 return other_net
         return None
 
@@ -245,13 +248,11 @@ class Channel:
 
     def draw(self):
         spans = {}
-        placed = []
-        for net, x, y in self.drops:
+        for index, (net, x, y) in enumerate(self.drops):
             track = self.tracks[net]
-            for other_net, other_x, low, high in placed:
-                if abs(other_x - x) < DROP_PITCH - 1e-6 and low < max(y, track) + 0.6 and min(y, track) < high + 0.6:
-                    raise SystemExit(f"drop for {net} at x={x:.2f}, y={y:.2f} runs into the drop for {other_net}")
-            placed.append((net, x, min(y, track), max(y, track)))
+            other = self.blocker(net, x, y, self.drops[:index])
+            if other:
+                raise SystemExit(f"drop for {net} at x={x:.2f}, y={y:.2f} runs into the drop for {other}")
             self.canvas.via2(x, y)
             self.canvas.vline(METAL3, x, y, track, DROP_WIDTH)
             self.canvas.via2(x, track)
@@ -272,8 +273,7 @@ def terminal(canvas, channel, net, x, y, drop_x=None, stripe=False):
     if drop_x is None:
         drop_x = x
     if stripe:
-        canvas.square(VIA1, x, y, 0.19)
-        canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        canvas.stripe_via(x, y)
         end = x + 0.145 if drop_x < x else x - 0.145
         canvas.box(METAL2, min(end, drop_x), y - 0.13, max(end, drop_x), y + 0.13)
     else:
@@ -379,8 +379,7 @@ def rectifier_array(canvas, channel, devices, x0, y0):
         for index, x in enumerate(stripes):
             net = drain_stripes[index].nets[0] if index in drain_stripes else source
             for y in buses[net]:
-                canvas.square(VIA1, x, y, 0.19)
-                canvas.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+                canvas.stripe_via(x, y)
         for net, heights in buses.items():
             for y in heights:
                 canvas.hline(METAL2, active.left, exits[net], y, 0.3)
@@ -480,8 +479,7 @@ def bias_row(canvas, channel, units, x0, y0):
         if net == ground:
             canvas.box(METAL1, x - 0.08, -1.2, x + 0.08, 0.2)
         elif net in bus_y:
-            canvas.square(VIA1, x, bus_y[net], 0.19)
-            canvas.box(METAL1, x - 0.105, bus_y[net] - 0.145, x + 0.105, bus_y[net] + 0.145)
+            canvas.stripe_via(x, bus_y[net])
     canvas.at(0, 0)
     for index, (net, y) in enumerate(bus_y.items()):
         x = x0 + exit_x + index * DROP_PITCH
@@ -518,8 +516,7 @@ def input_pair(canvas, channel, pair, ground, x0, y0):
 
     # stripes to their buses
     for x, net in zip(stripes, stripe_nets):
-        canvas.square(VIA1, x, buses[net], 0.19)
-        canvas.box(METAL1, x - 0.105, buses[net] - 0.145, x + 0.105, buses[net] + 0.145)
+        canvas.stripe_via(x, buses[net])
     exits = {net: active.right + 3.0 + index * DROP_PITCH for index, net in enumerate(buses)}
     for net, y in buses.items():
         canvas.hline(METAL2, active.left, exits[net], y, 0.6)
