@@ -398,7 +398,7 @@ def rectifier_array(canvas, channel, devices, x0, y0):
             canvas.vline(METAL1, x, y, local_track, 0.3)
             canvas.via1(x, local_track)
 
-        # dummy gates tied to their own source stripe, so the dummies are shorted out
+        # tie dummy gates to their source stripe; LVS drops a dummy only when gate, drain and source share a net
         for group, stripe in ((poly[:dummies], stripes[dummies // 2]), (poly[-dummies:], stripes[-1 - dummies // 2])):
             y = gate_strap(canvas, group[0][0], group[-1][1], 0.0, outward=-1)
             canvas.poly_contact(stripe, y)
