@@ -2,8 +2,10 @@
 
 CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test signoff pending crossed mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test layout signoff pending crossed mismatch-100 mismatch-hot
 
 link:
 	signoff sim $(CONFIG) link --corner tt
@@ -32,7 +34,11 @@ coupler-test:
 measure-test:
 	bash tests/measure_test.sh
 
-signoff:
+# the drawn RX core and its picture; sign-off reads the GDS
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/rx_core.py --gds build/rx_core.gds --png doc/rx_core_layout.png
+
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -47,7 +53,7 @@ pending:
 # run each block's shortest bench at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 
-crossed:
+crossed: layout
 	@mkdir -p build
 	signoff sim records/crossed.toml carrier startup bias_loop --corner $(CROSSED) -j 4 --out build/signoff/crossed | tee build/crossed.log
 	signoff sim records/crossed_core.toml core --corner $(CROSSED) -j 4 --out build/signoff/crossed_core | tee -a build/crossed.log
