@@ -165,3 +165,45 @@ The mismatch bench counted decoded bursts as missed
 The mismatch bench counted a late fall as a miss
    An output fall within 10 ns of a burst's end landed in the next window.
    The windows were corrected, and each burst must give exactly two edges.
+
+RX core layout
+--------------
+
+The coupling capacitors broke rule MIM.g
+   One MIM may cover at most 5625 um², and each 80u x 80u coupling
+   capacitor covered 6400 um². The rule cannot be met in layout alone,
+   because netgen compares a capacitor's perimeter within 1%. Each is now two
+   80u x 40u units in the schematic, drawn stacked with their plates joined.
+
+LVS found ``ibias_rect`` open
+   The decoupling capacitor's top plate carried the port label instead of a
+   wire to the net. Only a top plate whose net touches nothing else (``inp``
+   and ``inn``) is now labelled.
+
+The wiring channel shorted nets through the guard ring
+   The channel was placed before the lower band of devices and overlapped
+   the array's guard ring. It is now placed after that band.
+
+Metal2 spacing on the short-channel devices
+   Their stripes are only 0.51 um apart, so full-width Metal2 broke M2.b.
+   Those terminals now take a 0.26 um Metal2 stub.
+
+The array dummies did not drop out of LVS
+   A dummy with its gate on ``grx`` and its drain and source shared is not
+   dropped. Each dummy's gate is now tied to its own source stripe, so all
+   three terminals sit on ``source``.
+
+The first extraction doubled the receiver's delay
+   The extracted core rose 24 ns after the burst against 13 ns on the
+   schematic, and the 40 mV margin fell from 3.1 to 1.0 mV. A run with the
+   comparator's wiring capacitance removed brought the figures back, while
+   one without the dummies' gate capacitance barely changed them. The
+   comparator's inner nodes carried 26 to 47 fF, much of it between partner
+   nets. The input pair was moved next to the array, the shorter blocks were
+   raised to the channel, the track pitch went from 0.8 to 1.0 um, partner
+   nets were put at opposite ends of the channel and ``rect`` and ``ref``
+   were given quiet tracks.
+
+Only the first diode stripe of the rectifier bias row was wired
+   The new 4u/4u mirror units hold six diode units, and LVS failed on the
+   row. A bus now serves every drain stripe.
