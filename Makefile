@@ -3,7 +3,7 @@
 CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: link test coupler-test measure-test signoff pending
+.PHONY: link test coupler-test measure-test signoff pending carrier-start
 
 link:
 	signoff sim $(CONFIG) link --corner tt
@@ -36,3 +36,11 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# rerun the carrier start at the link's integration settings and at 10 ps
+carrier-start:
+	@mkdir -p build; signoff sim $(CONFIG) carrier --corner tt,ss_hot --at link_steps=0,1 -j 3 \
+	  --out build/signoff/carrier_start >build/carrier_start.log 2>&1; status=$$?; \
+	grep -E '^carrier ' build/carrier_start.log | \
+	  sed -E 's/^(carrier [^:]*):.*(time_points=[^,]*).*(start_1_ns=[^,]*).*(start_2_ns=[^,]*).*/\1: \2 \3 \4/'; \
+	exit $$status

@@ -1,6 +1,6 @@
 * TX stage, NMOS pair
 
-.subckt tx_stage_n dp dn src body clamp_p clamp_n bias cp_side=30u
+.subckt tx_stage_n dp dn src body clamp hold rb gp gn cp_side=30u
 
 * switch pair, cross-coupled through C_B
 * 192u in 4u fingers, a few ohms on. C_B of 1.54 pF is several times the
@@ -11,22 +11,20 @@ xcbp dn gp cap_cmim w=32u l=32u
 xcbn dp gn cap_cmim w=32u l=32u
 
 * bias the gates through R_B
-* 2 squares, about 520 ohm: the gates follow their bias within a nanosecond
-* after the clamps open.
-xrbp bias gp body rppd w=1u l=2u
-xrbn bias gn body rppd w=1u l=2u
+* 2 squares, about 520 ohm, fed from the hold node through the run switch
+xrbp rb gp body rppd w=1u l=2u
+xrbn rb gn body rppd w=1u l=2u
 
-* set the bias level with a replica of the switch
+* set the hold level with a replica of the switch
 * Its current density also sets what a stage draws while keyed on but not yet
 * oscillating, about 6 mA at tt. Keep that under the running stack current, or
 * a stage can sit in that state and leave its share to the other two.
-xrep bias bias src body sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xrep hold hold src body sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * hold each gate at the source while keyed off
-* 32u, doubled from 16u so that the gate node dips less below the source at
-* the stop edge (gate-drain peak 1.28 V at ff_hot).
-xclp gp clamp_p src body sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
-xcln gn clamp_n src body sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+* 32u, so that the gate node dips little below the source at the stop edge
+xclp gp clamp src body sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+xcln gn clamp src body sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 
 * tank capacitance, single-ended to the source
 * cp_side is set per stage in tx_top so that the three free-running
@@ -39,6 +37,6 @@ cwdp dp src 25f
 cwdn dn src 25f
 cwgp gp src 10f
 cwgn gn src 10f
-cwb bias src 5f
+cwh hold src 5f
 
 .ends tx_stage_n

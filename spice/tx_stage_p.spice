@@ -1,6 +1,6 @@
 * TX stage, PMOS pair
 
-.subckt tx_stage_p dp dn src clamp_p clamp_n bias cp_side=20u
+.subckt tx_stage_p dp dn src clamp hold rb gp gn cp_side=20u
 
 * switch pair, cross-coupled through C_B
 * 518u, 2.7 times the NMOS width for the same switch resistance. C_B of
@@ -12,17 +12,17 @@ xcbn dp gn cap_cmim w=64u l=64u
 
 * bias the gates through R_B
 * 2 squares, about 520 ohm, as in the NMOS stages
-xrbp bias gp src rppd w=1u l=2u
-xrbn bias gn src rppd w=1u l=2u
+xrbp rb gp src rppd w=1u l=2u
+xrbn rb gn src rppd w=1u l=2u
 
-* set the bias level with a replica of the switch
+* set the hold level with a replica of the switch
 * 48u, about 1/11 of the switch as in the NMOS stages (16u of 192u)
-xrep bias bias src src sg13_lv_pmos w=48u l=0.13u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
+xrep hold hold src src sg13_lv_pmos w=48u l=0.13u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
 * hold each gate at the source while keyed off
 * 40u, the PMOS counterpart of the 32u NMOS clamps
-xclp gp clamp_p src src sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xcln gn clamp_n src src sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xclp gp clamp src src sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+xcln gn clamp src src sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
 
 * tank capacitance, single-ended to the source
 * smaller than the NMOS stages' because the PMOS drains add more capacitance
@@ -34,6 +34,6 @@ cwdp dp src 40f
 cwdn dn src 40f
 cwgp gp src 15f
 cwgn gn src 15f
-cwb bias src 5f
+cwh hold src 5f
 
 .ends tx_stage_p

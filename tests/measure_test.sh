@@ -7,7 +7,7 @@ trap 'rm -rf "$work"' EXIT
 passed=0
 failed=0
 
-for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mismatch_count_*.spice; do
+for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mismatch_count_*.spice "$root"/tests/cases/carrier_measure_*.spice; do
   name=$(basename "$case" .spice)
   sed "s|\$ROOT|$root|g" "$case" >"$work/$name.spice"
   (cd "$work" && ngspice -b "$name.spice" >"$name.log" 2>&1)
