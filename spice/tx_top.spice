@@ -36,13 +36,13 @@ xtim pwmi vtx gtx fast fast_b comp comp_b kick kick_b tx_timing
 
 * stage 1, NMOS from node B to gtx
 xdr1 pwmb vtx gtx clamp1 tx_drive
-xst1 t1p t1n gtx gtx clamp1 hold1 rb1 g1p g1n tx_stage_n cp_side=35.1u
+xst1 t1p t1n gtx gtx clamp1 hold1 rb1 g1p g1n tx_stage_n cp_side=33.5u
 xsw1 hold1 rb1 g1p g1n gtx comp fast fast_b comp comp_b vtx gtx tx_start
 
 * stage 2, NMOS in an isolated p-well from node A to node B
 * The isolbox is an estimate, 120 um square, sized to enclose the stage.
 xdr2 pwmb vtx t1c clamp2 tx_drive
-xst2 t2p t2n t1c t1c clamp2 hold2 rb2 g2p g2n tx_stage_n cp_side=38.4u
+xst2 t2p t2n t1c t1c clamp2 hold2 rb2 g2p g2n tx_stage_n cp_side=37.5u
 xsw2 hold2 rb2 g2p g2n t1c comp fast_b comp_b vtx tx_start_m
 xiso t1c vtx gtx isolbox w=120u l=120u
 
@@ -50,7 +50,7 @@ xiso t1c vtx gtx isolbox w=120u l=120u
 * Its gates move down to the bias, so its return capacitor takes the falling
 * charge line. 30 pF of hold against about 7.8 pC of gate charge.
 xdr3 pwmi vtx gtx clamp3 tx_drive
-xst3 t3p t3n vtxi clamp3 hold3 rb3 g3p g3n tx_stage_p cp_side=23.9u
+xst3 t3p t3n vtxi clamp3 hold3 rb3 g3p g3n tx_stage_p cp_side=19.5u
 xsw3 hold3 rb3 g3p g3n vtxi comp_b fast fast_b comp comp_b vtx gtx tx_start
 + wn=200u ngn=50 wp=300u ngp=75 hold_side=141u charge_side=67u
 
