@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test layout signoff pending crossed mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
 
 link:
 	signoff sim $(CONFIG) link --corner tt
@@ -49,6 +49,14 @@ signoff: layout
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# rerun the carrier start at the link's integration settings and at 10 ps
+carrier-start:
+	@mkdir -p build; signoff sim $(CONFIG) carrier --corner tt,ss_hot --at link_steps=0,1 -j 3 \
+	  --out build/signoff/carrier_start >build/carrier_start.log 2>&1; status=$$?; \
+	grep -E '^carrier ' build/carrier_start.log | \
+	  sed -E 's/^(carrier [^:]*):.*(time_points=[^,]*).*(start_1_ns=[^,]*).*(start_2_ns=[^,]*).*/\1: \2 \3 \4/'; \
+	exit $$status
 
 # run each block's shortest bench at the crossed corners, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
