@@ -51,13 +51,14 @@ xmtf source ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u
 * The replica gates sit dV above and below the signal gates' bias, so the
 * replica current rises as cosh(dV/nUT), the law of the signal pair's
 * I0(v/nUT), and the two currents are equal for a carrier of about
-* 2 sqrt(2) dV peak at the input at every temperature. dV (about 7 mV) is a
-* fixed share of the bias diode's voltage, which stays within 0.42 to 0.45 V
-* at every corner, where a share of vdd would move the threshold by 22%. The
-* two split resistors must match, because half their difference acts as a
-* common step that falls as 1/T.
-xrdh ibias bias_mid grx rppd w=2u l=14.6u b=0
-xrdl bias_mid bias_low grx rppd w=2u l=14.6u b=0
+* 2 sqrt(2) dV peak at the input at every temperature. dV is a fixed share
+* of the bias diode's voltage, which stays within 0.42 to 0.45 V at every
+* corner, where a share of vdd would move the threshold by 22%. At 8.3 to
+* 8.7 mV it leaves about equal worst margins at 40 mV and 10 mV over the
+* mismatch samples at ss_cold. The two split resistors must match, because
+* half their difference acts as a common step that falls as 1/T.
+xrdh ibias bias_mid grx rppd w=2u l=17.8u b=0
+xrdl bias_mid bias_low grx rppd w=2u l=17.8u b=0
 xrdb bias_low grx grx rppd w=0.5u l=37u b=5
 
 * Tail current share from vdd
