@@ -64,8 +64,7 @@ The oscillator starts in 8 to 23 ns, not 5 ns
    Start-up is limited by charging the gate bias and by small-signal growth
    from a nearly symmetric state. A kick switch on one drain and a longer
    clamp stagger made no difference or made it worse, so both were taken out
-   and the stagger is about 0.2 ns. This is the largest share of the rising
-   edge delay and is still open.
+   and the stagger is about 0.2 ns. The start circuit below replaced them.
 
 The oscillator's start depends on the integration step
    In a rerun of the tt ``link`` deck with the envelope nodes saved, the
@@ -75,12 +74,82 @@ The oscillator's start depends on the integration step
    RX then adds only about 5 ns, so the rising delays of 40, 56 and 39 ns come
    from the TX. The clamp stagger does not give the tank a kick large enough
    to set the start, so growth from numerical asymmetry most likely decides
-   it. This is still open and is the first thing to mend for ``delay_rise``.
+   it. The start circuit below sets the start by switch edges instead.
 
 The carrier bench took 7.4 minutes of CPU
    At gear and ``reltol=1e-4`` one 300 ns burst took 446 s at tt. The deck
    now uses the trapezoidal rule at ``reltol=1e-3`` with the 10 ps step kept,
    which took 177 s with every figure within 1% of the tight run.
+
+TX start
+--------
+
+The start circuit holds each stage's gate bias on a capacitor (10 pF, 30 pF
+in the PMOS stage) fed by its replica at all times. One chain in
+``tx_timing`` opens a window from t0 (0.76 ns after the edge at tt) to t3
+(about 1.4 ns) in which low-resistance switches in ``tx_start`` and
+``tx_start_m`` tie every gate to its bias node, and capacitors on the same
+chain give back the charge that the gates take. At t3 96 fF capacitors kick
+every p drain up and every n drain down. The matched level shifters of the
+plan were not built, because the chain's lines drive every stage's switches
+directly (PMOS only in the middle stage, NMOS and PMOS together in the
+others). The start was reviewed as a proposal before it was built, and the
+findings are rows T1 to T8 of ``doc/design_review.rst``.
+
+The proposed PMOS-stage window switch was current-limited
+   A 300 um NMOS pulling the PMOS gates down from ``vtxi`` is saturated
+   over most of the swing and moved only 38 to 44% of it in the window. The
+   stage 3 switch is now 200 um NMOS with 300 um PMOS.
+
+The stage 1 switches could not pass the bias at ss_cold
+   With 0.455 V of gate drive and 0.625 V of back bias a 140 um NMOS read
+   6.4 kohm. Stage 1 takes NMOS and PMOS together on both the window path and
+   the R_B path, and reaches 0.83 of its bias at ss_cold by the window's end.
+
+A sink returning stage 2's bias current pulled node B down
+   Stage 2's replica runs while keyed off, and its current returns into node
+   B. An open-loop sink sized as the proposal had it pulled node B to about
+   0.1 V. The sink is kept, and the divider now carries about 1 mA (380 ohm
+   legs, 253 ohm seen from node B), so a 25 uA mismatch moves node B by
+   about 6 mV. Node B sits at 0.378 V at tt.
+
+Stage 3 would have been seeded in antiphase
+   Closing the p side first in every stage swings coil 3 against coils 1 and
+   2, because the PMOS stage is the mirror image. The kick is now a charge
+   step on every drain, p up and n down, and the three coils swing the same
+   way (+26, +28 and +30 mV at 1.3 ns at tt).
+
+The middle stage's clamp opened after the window
+   Its drive input turned on only once ``pwmi`` was a threshold above node B,
+   0.51 ns after the edge at tt and 1.17 ns at ss_cold. The drives now take
+   the inverted PWM on a PMOS at ``vtx``, and clamp 2 releases at 0.26 ns at
+   tt and 0.41 ns at ss_cold, ahead of t0.
+
+The chain was slower than planned
+   Its inverters took about 0.14 ns each rather than 0.1 ns, which put t0 at
+   0.97 ns. Two delay stages were removed. The kick then arrived 0.15 ns
+   before the window closed, so two stages were added to the kick path.
+
+The charge lines moved the bias nodes
+   With 100u/200u finals the return capacitors lifted the bias nodes by
+   0.14 V before the gates drew their charge, and with 30u/60u the nodes
+   sagged by 14%. The finals are 50u/100u. The sag left is 2 to 7% at tt
+   and 7 to 8% at ss_cold.
+
+Node A dipped 0.16 V at the start
+   Gate charge drawn through C_B comes out of the centre taps. Capacitors on
+   the chain's lines return it to node A (2.7 pF) and node B (0.9 pF), and
+   the lowest node A at tt rose from 0.584 to 0.665 V.
+
+The start devices detuned the tanks
+   Their capacitance took the carrier to 1.917 GHz and stage 3's share to
+   32.0%. The three Cp MIMs were retuned to 33.5, 37.5 and 19.5 um sides,
+   which gives 1.985 GHz and shares of 33.4, 33.2 and 33.3% at tt.
+
+The stage shares drift at the far corners
+   Stage 3 takes 34.4% at ss_cold and 31.3 to 31.6% at ff, against a third
+   within 1%. This has no row of its own and was not diagnosed. Every device
+   stays within 1.32 V there (1.265 V at ff_hot).
 
 RX bias
 -------
