@@ -2,6 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before any circuit was drawn.
+Rows R10 to R18 come from a second reading of the plan against the first
+cut, and rows T1 to T8 from a review of the proposed TX start circuit, made
+before it was built.
 Each finding below was worked through by hand on a concrete case, and the
 architecture carries its fix. The last column names the test or run that
 covers it, as a command you can run from the project root. Commands marked
@@ -97,6 +100,148 @@ covers it, as a command you can run from the project root. Commands marked
      - ``signoff/rx_core.toml`` of kind ``analog`` with its own locked row,
        holding the layout checks and the layout fault.
      - Not built yet: the core is not drawn.
+   * - R10
+     - The 0.2 ns clamp stagger leaves a 0.76 mV seed that has decayed
+       before the gate bias settles, so the start is seeded by integration
+       error: 11.5 ns at tt with a 10 ps step, 33 to 105 ns in ``link``.
+     - Serious
+     - The start circuit: bias held on a capacitor, a timed window of low-
+       resistance switches, then a charge kick on every drain
+       (``spice/tx_timing.spice``, ``spice/tx_start.spice``,
+       ``spice/tx_start_m.spice``).
+     - ``make carrier-start`` reruns ``carrier`` (two bursts) at tt and
+       ss_hot with a 10 ps step and with the link's integration settings;
+       ``delay_rise`` at every corner in ``signoff run``.
+   * - R11
+     - ``startup`` biased stand-in diodes, so the start-up row said nothing
+       of the receiver's own load.
+     - Serious
+     - ``startup`` and ``bias_loop`` bias whole receivers, with the coil
+       ends grounded through the RX coil.
+     - ``signoff sim signoff/ascent_bridge.toml startup --corner tt``, and
+       the planted fault ``tests/faults/rx_bias_startup_open.patch``.
+   * - R12
+     - The receiver rose 7.4 ns after the carrier was full and fell 11 ns
+       after it stopped, and the stretch budget was counted from full
+       amplitude.
+     - Minor
+     - The receiver budget counts from the carrier's half-amplitude
+       crossing; the core bench prints the receiver's own delays
+       (``rx_delay_rise_ns``, ``rx_delay_fall_ns``).
+     - The stretch rows in ``signoff run`` (printed, not gating),
+       ``carrier`` start figures and the ``core`` bench.
+   * - R13
+     - Over 40 samples at ss_cold the margins were 1.8 mV at 40 mV and 5.4
+       mV at 10 mV, so the threshold sat near the 40 mV response.
+     - Serious
+     - The replica split was set so that the worst margins at ss_cold come
+       out about equal.
+     - ``rx_mismatch`` on 40 samples in ``signoff run``; ``make
+       mismatch-100`` and ``make mismatch-hot`` (records in
+       ``doc/mismatch.rst``).
+   * - R14
+     - Gates charged through R_B (520 ohm, 1.75 pF) reach 95% in 2.7 ns,
+       and a kick released through R_B reaches the tank at a tenth of its
+       size.
+     - Serious
+     - Window switches of tens of ohms tie each gate to its bias node, and
+       the kick is a charge step on the drains.
+     - ``carrier`` prints each stage's gate fraction of its bias at the
+       window's end and ``start_ns`` at every corner.
+   * - R15
+     - Pre-charging the bias through clamped gates carries about 1.1 mA a
+       gate, and stage 2's share lifts node B by 0.15 V a nanosecond.
+     - Serious
+     - R_B is switched off while keyed off, and the bias node holds its
+       value on its own capacitor.
+     - ``carrier`` at ff_cold and ff_hot (``vds_peak_v`` and the lowest
+       node A and B through each start).
+   * - R16
+     - The middle stage's drive runs from about 0.76 V, so a locally timed
+       kick comes 1.7 to 2.4 times late while stages 1 and 3 pull node B
+       down.
+     - Serious
+     - All three stages' switches and kicks take their lines from one chain
+       between ``gtx`` and ``vtx``.
+     - ``carrier`` prints ``release_skew_ps`` at every corner. The 50 ps
+       aim is met at tt, ss_hot and ff but not at ss_cold (209 ps), where
+       the link still passes.
+   * - R17
+     - ``rx_core``, ``rx_rectifier`` and ``rx_comparator`` held 22 ideal
+       capacitors, and ideal elements fail LVS.
+     - Serious
+     - The drawn cells hold kit devices only, and the extraction supplies
+       the wiring.
+     - ``signoff run signoff/rx_core.toml`` (LVS).
+   * - R18
+     - A fixed gate step falls as 1/T while the response falls as 1/T², and
+       the core bench missed every 40 mV burst at ff_hot (margin -6.4 mV).
+     - Serious
+     - The replica gates are split by plus and minus dV about the signal
+       bias, so the threshold is a carrier amplitude near sqrt(2) dV at
+       every temperature.
+     - ``core_decode`` at every corner in ``signoff run
+       signoff/rx_core.toml``, and ``make mismatch-hot``.
+   * - T1
+     - The proposed 300 um NMOS window switch of the PMOS stage is
+       saturated over most of its swing and moves only 38 to 44% of the
+       gate in the window.
+     - Serious
+     - 200 um NMOS and 300 um PMOS together.
+     - ``carrier`` prints the stage 3 gate fraction at the window's end
+       (0.89 at tt, 0.84 at ss_cold).
+   * - T2
+     - The stage 1 NMOS switches read 6.4 kohm (window) and 37.6 kohm (R_B
+       path) at ss_cold, so the gate stalls near 80% of its bias.
+     - Serious
+     - NMOS and PMOS together on both paths, sized at ss_cold.
+     - ``carrier`` at ss_cold (stage 1 gate fraction 0.83).
+   * - T3
+     - An open-loop sink returning stage 2's replica current pulls node B
+       to 0.08 to 0.14 V while keyed off, with 25 uA of mismatch sigma.
+     - Serious
+     - The sink is kept and the divider carries about 1 mA, so 25 uA moves
+       node B by about 6 mV. The 40-sample run of the sink was not made.
+     - ``carrier`` prints the lowest node A and B through each start at
+       every corner.
+   * - T4
+     - Closing the p side first in every stage seeds coil 3 against coils 1
+       and 2.
+     - Serious
+     - The kick is a charge step on every drain, p up and n down, and the
+       three coils start in phase.
+     - ``carrier`` start figures; the coil voltages at 1.3 ns were read at
+       tt.
+   * - T5
+     - The middle stage's clamp opens 0.51 ns after the edge at tt and 1.17
+       ns at ss_cold, after the window would open.
+     - Serious
+     - The drives take the inverted PWM on a PMOS at ``vtx``; clamp 2 now
+       releases at 0.26 ns at tt and 0.41 ns at ss_cold.
+     - ``carrier`` at ss_cold.
+   * - T6
+     - Charge-return capacitors scale with ``vtx`` while the gate charge
+       scales with the bias, about 10% of the bias at the far corners.
+     - Minor
+     - Accepted. The sag is 2 to 7% at tt and 7 to 8% at ss_cold. It was
+       not measured at ff.
+     - ``carrier`` start figures at every corner.
+   * - T7
+     - A ``reset`` drops options set in ``.control``, so a loose rerun can
+       run at default tolerances.
+     - Minor
+     - ``carrier`` uses no reset, sets its options before ``tran`` and
+       prints ``time_points``.
+     - ``make carrier-start`` (64032 points at 10 ps against 5991 at tt
+       with the link's settings).
+   * - T8
+     - The half-bias crossing cannot see a PMOS gate that moves down or a
+       gate that stalls near 80%.
+     - Minor
+     - ``carrier`` prints each stage's gate fraction of its bias, and
+       ``release_skew_ps`` measures each gate's swing away from its source.
+     - ``bash tests/measure_test.sh`` (``carrier_measure_*`` cases, one
+       with a stage 3 gate moving the wrong way).
    * - m1
      - The model without keying and stop delays misses the 3 ns agreement on
        the falling edge by construction.
