@@ -65,8 +65,9 @@ covers it, as a command you can run from the project root. Commands marked
        the simulated ss_cold responses with the hysteresis budgeted against
        3.5 sigma.
      - ``signoff run signoff/ascent_bridge.toml`` runs ``rx_mismatch`` on 40
-       samples at ss_cold and prints the margins in mV. The 300-sample run
-       and the DC sweep of the comparator thresholds are not built yet.
+       samples at ss_cold and prints the margins in mV; ``make mismatch-100``
+       records 100 samples (``doc/mismatch.rst``). The DC sweep of the
+       comparator thresholds is not built yet.
    * - R6
      - A fixed-fraction threshold of 7.5% misses a 40 mV carrier at 125 C,
        where the response falls to 5.1%.
@@ -74,8 +75,8 @@ covers it, as a command you can run from the project root. Commands marked
      - The threshold is a fixed gate-voltage step between the signal and
        replica pairs. It falls as 1/T while the response falls as 1/T², so
        a carrier of 60 mV or more stays above it at every corner.
-     - ``link`` and ``carrier`` at ss_hot and ff_hot. The 40-sample
-       ``rx_mismatch`` at ss_hot is not built yet.
+     - Superseded by R18. ``make mismatch-hot`` records 40 samples at
+       ss_hot.
    * - R7
      - A ramp from 0 V starts the beta-multiplier through its mirror's gate
        charge, so the start-up row would pass with the start-up device
@@ -99,7 +100,9 @@ covers it, as a command you can run from the project root. Commands marked
      - Serious
      - ``signoff/rx_core.toml`` of kind ``analog`` with its own locked row,
        holding the layout checks and the layout fault.
-     - Not built yet: the core is not drawn.
+     - ``signoff run signoff/rx_core.toml`` (DRC, LVS, extraction,
+       ``core_decode`` and the planted fault
+       ``tests/faults/rx_core_centroid_slip.patch``).
    * - R10
      - The 0.2 ns clamp stagger leaves a 0.76 mV seed that has decayed
        before the gate bias settles, so the start is seeded by integration
