@@ -122,9 +122,9 @@ end
 * The rising trip point is read on the sweep. margin_40mv_mv is how far the
 * weakest 40 mV burst lies beyond it, and margin_10mv_mv how far the lowest of
 * the idle and 10 mV levels stays short of it. Read on a moving input, the trip
-* point lags the static one by the comparator's delay, about 2 mV at ss and
-* -40 C, which makes margin_40mv_mv that much pessimistic and margin_10mv_mv
-* that much optimistic.
+* point lags the static one by the comparator's delay, 0.5 to 2 mV over the
+* corners (1 mV at ss_cold), which makes margin_40mv_mv that much pessimistic
+* and margin_10mv_mv that much optimistic.
 let margin40 = -1000
 let margin10 = -1000
 let trip = 1000

@@ -236,6 +236,10 @@ write_rx("missing_threshold", "the output threshold is not set",
          ["missed_40mv = 3 +- 0", "toggles_10mv >= 1000", "rx_delay_rise_ns >= 1000"],
          f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})", half_line="unset half_v")
 
+write_rx("garbled_threshold", "the output threshold is a word, not a number",
+         ["missed_40mv = 3 +- 0", "toggles_10mv >= 1000", "rx_delay_rise_ns >= 1000"],
+         f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})", half_line="set half_v = half")
+
 write_rx("missing_input", "no carrier at the rectifier input",
          ["missed_40mv = 0 +- 0", "rx_delay_rise_ns >= 1000", "rx_delay_fall_ns >= 1000"],
          f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})", input_line="binput carrier 0 v = 0")
