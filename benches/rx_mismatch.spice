@@ -1,5 +1,6 @@
-RX mismatch bench
+RX burst bench
 .include ../spice/coupler.spice
+.include ../spice/rx_bias.spice
 .include ../spice/rx_top.spice
 
 * Supply through its bond wire
@@ -88,5 +89,7 @@ echo "carrier_10mv_peak_mv = $&peak10_mv"
 
 * Count missed bursts and toggles, and read the margins and delays
 source $ROOT/benches/rx_mismatch_count.ctl
+let decode_errors = missed + toggles
+echo "decode_errors = $&decode_errors"
 .endc
 .end

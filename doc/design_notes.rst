@@ -235,6 +235,52 @@ The mismatch bench counted a late fall as a miss
    An output fall within 10 ns of a burst's end landed in the next window.
    The windows were corrected, and each burst must give exactly two edges.
 
+A fixed gate step missed 40 mV at ff_hot
+   The step fell as 1/T while the response fell as 1/T², and a core run
+   missed every 40 mV burst at ff_hot (margin -6.4 mV). The replica gates
+   now sit dV above and below the signal gates' bias, so both pairs follow
+   the same Bessel law and the threshold is a carrier amplitude.
+
+dV taken as a share of vdd moved the threshold
+   It ran from 10.3 mV at ss to 12.7 mV at ff, which would have put the
+   threshold near 38 mV at ff. dV is now a share of the bias diode's voltage
+   (0.42 to 0.45 V at every corner), 8.3 to 8.7 mV.
+
+The load drop reached 0.40 V at ff_hot
+   The PTAT share of the diode current was one cause, and the 2u/2u tail
+   was the other: with 0.19 V across it, it carried 9% less than the diode
+   at ss_cold, which widened the spread. The diode and tail are six 4u/4u
+   units each, more of the diode current comes from ``vdd`` and the loads
+   are shorter. The drop is now 0.21 to 0.35 V.
+
+The preamplifier's input pair sat in triode at the hot corners
+   Its loads dropped 0.58 V and left 0.09 to 0.10 V across the pair, for a
+   gain under 1 and delays of 18 and 28 ns at ss_hot. Halving the
+   preamplifier tail brought them to 10.0 and 15.4 ns.
+
+The latch was slow to release
+   Its nodes swing about 0.3 V, and after 2.4 mV of overdrive it took 8 to
+   10 ns. Doubling its tail brought ss_hot to 9.8 ns rising and 10.5 ns
+   falling on the schematic. A second gain stage bought almost nothing.
+
+The mismatch margins were unbalanced
+   At dV of 7.2 mV the 40-sample means at ss_cold were 12.4 mV at 40 mV and
+   7.6 mV at 10 mV. At about 8.5 mV they are 9.8 and 10.2 mV.
+
+The burst count's readability check never fired
+   ngspice reads ``>`` inside ``let`` as output redirection. The script uses
+   ``gt`` and ``ge``, and a known-answer case now feeds it a missing input.
+
+Two of 40 samples fail at ss_hot
+   The nominal margins at ss_hot are about 4 mV against a sigma near 2 mV,
+   and the recorded 40-sample run at ss_hot has one sample that misses every
+   40 mV burst and one that toggles at 10 mV (``doc/mismatch.rst``). The
+   specification's mismatch rows are at ss_cold, where 100 samples pass.
+   The comparator's preamplifier gain of 3 to 5 lets its latch pair add
+   about as much offset as the rectifier pairs. A larger latch pair, more
+   preamplifier gain or larger pair devices would each help, and each
+   changes the layout. This is open.
+
 RX core layout
 --------------
 
