@@ -55,7 +55,7 @@ transistors stand in for the MIM spread between the dies.
 Results
 -------
 
-Every figure below comes from one ``make crossed`` run on commit 15d0dff,
+Every figure below comes from one ``make crossed`` run started on commit 3ec8cb9,
 with the TX on its schematic and the RX core extracted from its layout.
 Every row that these benches hold was met at every crossed corner, and no
 block stopped working, so nothing was mended.
