@@ -151,6 +151,12 @@ The stage shares drift at the far corners
    within 1%. This has no row of its own and was not diagnosed. Every device
    stays within 1.32 V there (1.265 V at ff_hot).
 
+Several TX MIMs are larger than one MIM may be
+   The TX is not drawn, but the stack divider's 80u MIMs, the 82u hold
+   MIMs and stage 3's 141u hold MIM exceed the 5625 um² that rule MIM.g
+   allows a single MIM, as the RX coupling capacitors did. They must be split
+   into units in the schematic before the TX is drawn.
+
 RX bias
 -------
 
