@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Measurement cases
 
-Writes tests/cases/link_measure_*.spice and rx_mismatch_count_*.spice: known
-waveforms for benches/link_measure.ctl and benches/rx_mismatch_count.ctl, each
-with the figures it must print.
+Writes tests/cases/link_measure_*.spice, rx_mismatch_count_*.spice,
+startup_measure_*.spice and bias_loop_measure_*.spice: known waveforms
+for the control scripts in benches/ that read them, each with the figures it
+must print.
 """
 from pathlib import Path
 
@@ -243,3 +244,114 @@ write_rx("garbled_threshold", "the output threshold is a word, not a number",
 write_rx("missing_input", "no carrier at the rectifier input",
          ["missed_40mv = 0 +- 0", "rx_delay_rise_ns >= 1000", "rx_delay_fall_ns >= 1000"],
          f"vout out 0 pwl({pwl_rx(bursts() + SWEEP)})", input_line="binput carrier 0 v = 0")
+
+
+# start-up and bias loop cases
+RUNS = ("ramp", "held", "brown")
+BEGINS = {"ramp": "1u", "held": "0", "brown": "3.2u"}
+
+
+def pwl_us(points):
+    """Return a PWL source body from (time in us, value in uA) pairs."""
+    return "pwl(" + " ".join(f"{time}u {value}" for time, value in points) + ")"
+
+
+# port currents in uA, as (time in us, value) corners
+RAMP = [(0, 0), (1, 0), (3, 5), (25, 5)]
+HELD = [(0, 0), (0.49, 0), (0.5, 5), (25, 5)]
+BROWN = [(0, 5), (2.1, 5), (2.11, 0), (3.2, 0), (3.6, 5), (25, 5)]
+
+
+def scaled(points, factor):
+    return [(time, value * factor) for time, value in points]
+
+
+def write_startup(name, about, expectations, rect, comp=None, residual=(0.1, 0.2, 0.05), skip=()):
+    """Write one start-up case; comp defaults to 1.2 times rect."""
+    comp = comp or {run: scaled(rect[run], 1.2) for run in RUNS}
+    body = []
+    for index, run in enumerate(RUNS):
+        body.append(f"vrect_{run} rect_{run}_v 0 {pwl_us(rect[run])}")
+        body.append(f"vcomp_{run} comp_{run}_v 0 {pwl_us(comp[run])}")
+        body.append(f"vres_{run} res_{run}_v 0 {residual[index]}")
+    body += ["", ".control", "tran 10n 25u 0 10n"]
+    for run in RUNS:
+        if run not in skip:
+            body.append(f"let rect_{run} = 1u * v(rect_{run}_v)")
+        body.append(f"let comp_{run} = 1u * v(comp_{run}_v)")
+        body.append(f"let residual_{run} = 1n * v(res_{run}_v)")
+        body.append(f"let begin_{run} = {BEGINS[run]}")
+    body += ["source $ROOT/benches/startup_measure.ctl", ".endc", ".end"]
+    write_case(f"startup_measure_{name}", f"Start-up measurement case: {about}", expectations, body)
+
+
+CLEAN = {"ramp": RAMP, "held": HELD, "brown": BROWN}
+
+write_startup("worst_ramp", "ramp settles in 1.9 us, held in 0.5 us, brown-out in 0.38 us", [
+    "settle_us = 1.9 +- 0.02", "settle_ramp_us = 1.9 +- 0.02", "settle_held_us = 0.5 +- 0.02",
+    "settle_brown_us = 0.38 +- 0.02", "startup_residual_na = 0.2 +- 0.001", "bias_ua = 5 +- 0.01",
+], CLEAN)
+
+write_startup("worst_held", "the held run settles last, 4.5 us after release", [
+    "settle_us = 4.5 +- 0.02", "settle_ramp_us = 1.9 +- 0.02", "settle_held_us = 4.5 +- 0.02",
+], dict(CLEAN, held=[(0, 0), (0.5, 0), (4.5, 4.75), (4.6, 5), (25, 5)]))
+
+write_startup("worst_brown", "the brown-out run settles last, 6 us after the supply returns", [
+    "settle_us = 6 +- 0.02", "settle_held_us = 0.5 +- 0.02", "settle_brown_us = 6 +- 0.02",
+], dict(CLEAN, brown=[(0, 5), (2.1, 5), (2.11, 0), (3.2, 0), (9.2, 4.75), (9.3, 5), (25, 5)]))
+
+write_startup("slow_comparator_port", "the comparator port of the ramp run settles 3 us after the rectifier port", [
+    "settle_us = 4.9 +- 0.02", "settle_ramp_us = 4.9 +- 0.02",
+], CLEAN, comp=dict({run: scaled(CLEAN[run], 1.2) for run in RUNS},
+                    ramp=[(0, 0), (1, 0), (5.9, 5.7), (6, 6), (25, 6)]))
+
+write_startup("never_started", "the held run stays at 20 nA", [
+    "settle_us = 25 +- 0.01", "settle_held_us = 25 +- 0.01", "settle_ramp_us = 1.9 +- 0.02",
+], dict(CLEAN, held=[(0, 0.02), (25, 0.02)]))
+
+write_startup("half_current", "the brown-out run restarts at 2 uA, under half the others", [
+    "settle_us = 25 +- 0.01", "settle_brown_us = 25 +- 0.01",
+], dict(CLEAN, brown=scaled(BROWN, 0.4)))
+
+write_startup("missing_input", "the rectifier port current of the held run is not there", [
+    "settle_us >= 1000",
+], CLEAN, skip=("held",))
+
+
+def write_loop(name, about, expectations, network, supply_ua=15, loop="v(sense) / v(drive)"):
+    body = ["vdrive drive 0 dc 0 ac 1"] + network + ["", ".control", f"set supply_ua = {supply_ua}",
+            "ac dec 20 10 10g"]
+    if loop:
+        body.append(f"let loop = {loop}")
+    body += ["source $ROOT/benches/bias_loop_measure.ctl", ".endc", ".end"]
+    write_case(f"bias_loop_measure_{name}", f"Bias loop measurement case: {about}", expectations, body)
+
+
+# series R, L, C with the output across R peaks at 1 on 5.03 MHz; a divider of 4 follows
+BANDPASS = ["lband drive mid 1u", "cband mid top 1n", "rband top 0 31.6",
+            "efollow buffered 0 top 0 1", "rtop buffered sense 3k", "rbottom sense 0 1k"]
+
+write_loop("bandpass", "a band-pass peak of 1/4 at 5.03 MHz", [
+    "loop_gain_db = -12.04 +- 0.05", "loop_gain_peak_hz = 5.01e6 +- 0.2e6", "loop_gain_low_db <= -60",
+], BANDPASS)
+
+write_loop("flat_divider", "a flat gain of 1/2, largest at the first point", [
+    "loop_gain_db = -6.02 +- 0.02", "loop_gain_low_db = -6.02 +- 0.02", "loop_gain_peak_hz = 10 +- 0.1",
+], ["rtop drive sense 1k", "rbottom sense 0 1k"])
+
+write_loop("gain_of_two", "a flat gain of 2, which must read positive", [
+    "loop_gain_db = 6.02 +- 0.02",
+], ["egain sense 0 drive 0 2"])
+
+write_loop("highpass", "a high-pass of 1/2, largest at the last point", [
+    "loop_gain_db = -6.02 +- 0.05", "loop_gain_peak_hz = 1e10 +- 1e8",
+], ["chigh drive top 1n", "rhigh top 0 10", "efollow buffered 0 top 0 1",
+    "rtop buffered sense 1k", "rbottom sense 0 1k"])
+
+write_loop("never_started", "a loop whose supply draws 1 uA", [
+    "loop_gain_db = 100 +- 0",
+], ["rtop drive sense 1k", "rbottom sense 0 1k"], supply_ua=1)
+
+write_loop("missing_sweep", "no loop vector", [
+    "loop_gain_db = 100 +- 0",
+], ["rtop drive sense 1k", "rbottom sense 0 1k"], loop="")
