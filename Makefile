@@ -7,14 +7,14 @@ PYTHON_EXE ?= python3
 
 .PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
 
-link:
+link: layout
 	signoff sim $(CONFIG) link --corner tt
 
 # mismatch records, kept out of make test for their run time
-mismatch-100:
+mismatch-100: layout
 	signoff sim $(CONFIG) rx_mismatch --corner ss_cold --samples 100 -j 3 --out build/signoff/mismatch_100
 
-mismatch-hot:
+mismatch-hot: layout
 	signoff sim $(CONFIG) rx_mismatch --corner ss_hot --samples 40 -j 3 --out build/signoff/mismatch_hot
 
 # run every part even when one fails, then report them together
@@ -51,7 +51,7 @@ pending:
 	@cat signoff/pending
 
 # rerun the carrier start at the link's integration settings and at 10 ps
-carrier-start:
+carrier-start: layout
 	@mkdir -p build; signoff sim $(CONFIG) carrier --corner tt,ss_hot --at link_steps=0,1 -j 3 \
 	  --out build/signoff/carrier_start >build/carrier_start.log 2>&1; status=$$?; \
 	grep -E '^carrier ' build/carrier_start.log | \
