@@ -4,69 +4,117 @@ ascent-bridge is the isolated PWM channel of a GaN gate-driver power-management 
 
 ```
  pwm ─► tx_drive ×3 ─► tx_stage 3 (P)       ─ coil 3 ┐
- (vtx)  shifted gate    tx_stage 2 (N, iso)  ─ coil 2 ├─ k = 0.008 each ─► RX coil ─ C_rx ─► rx_rectifier ─► rx_comparator ─► out
-        clamps + bias   tx_stage 1 (N)       ─ coil 1 ┘   (molding)       (tap to grx)    signal + replica   hysteresis     (vdd)
-        ballast, Cs between neighbours                                                          ▲                 ▲
+ (vtx)  tx_timing       tx_stage 2 (N, iso)  ─ coil 2 ├─ k = 0.008 each ─► RX coil ─ C_rx ─► rx_core: rectifier ─► comparator ─► out
+        tx_start ×3     tx_stage 1 (N)       ─ coil 1 ┘   (molding)       (tap to grx)    signal + replica   hysteresis     (vdd)
+        tx_bias, ballast, Cs between neighbours                                                 ▲                 ▲
                                                                                            rx_bias (beta-multiplier + start-up)
 ```
 
-This is the first cut of the whole circuit. Every analog block is transistors on the kit's devices, simulated as a schematic with estimated wire loads. The RX core is not drawn yet, and the model is not written yet.
+Every analog block is transistors on the kit's devices. The TX is simulated as a schematic with estimated wire loads, and the RX core from its drawn and extracted layout. The real-number model is not written yet.
+
+
+The TX starts each burst from switch edges rather than from noise. Each stage's gate bias is held on a capacitor between bursts, and one timing chain (`tx_timing`) ties every gate to its bias through low-resistance switches (`tx_start`, `tx_start_m`) for about 0.6 ns after the PWM edge, then kicks every tank with a charge step on its drains. The carrier reaches half its amplitude 2.8 ns after the edge at tt, the same for every burst and within 0.4 ns at the link's integration settings. The RX threshold is set by splitting the replica pair's gates by plus and minus 8.5 mV about the signal pair's bias, so the threshold is a carrier amplitude at every temperature. The RX core is drawn (`layout/rx_core.py`), and every receiver figure below comes from its extraction.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), in the run `bash .ci/run` on a clean clone of commit c9e08ed, which ran `signoff run signoff/ascent_bridge.toml`. Its verdict was SIGNOFF OPEN: every row that fails is listed in `signoff/pending`.
+The figures below come from `signoff sim` runs of the design as merged in commit 46662ff, which later commits leave unchanged. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only). Each row was run with the command in the last column of the run table below.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | `function_tt`, `function` (decode errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| `carrier_amplitude` (mV) | at least 40 | 64.2 | 59.7 | 54.2 | 70.4 | 66.9 | met |
-| `carrier_frequency` (GHz) | 1.8 to 2.2 | 1.986 | 1.943 | 1.965 | 2.021 | 2.048 | met |
-| `tx_vds_peak` (V) | at most 1.32 | 1.14 | 1.08 | 1.08 | 1.20 | 1.20 | met |
-| `delay_rise` (ns) | at most 40 | 56.1 | 90.5 | 104.8 | 13.6 | 22.4 | missed, pending |
-| `delay_fall` (ns) | at most 40 | 16.0 | 20.0 | 23.3 | 15.8 | 18.4 | met |
-| `duty_error_30` (points) | ±3 | -2.02 | -3.23 | -3.59 | 0.10 | -0.21 | missed, pending |
-| `duty_error_50` (points) | ±3 | -1.16 | -3.56 | -4.09 | 0.09 | -0.20 | missed, pending |
-| `duty_error_80` (points) | ±3 | -1.22 | -3.52 | -3.53 | 0.12 | -0.22 | missed, pending |
-| `power` (mW, 50% duty) | at most 14 | 3.96 | | | | | met |
-| `bias_startup` (us) | at most 10 | 0.097 | 0.104 | 0.109 | 0.089 | 0.089 | met |
+| `carrier_amplitude` (mV) | at least 40 | 61.8 | 56.2 | 49.3 | 70.1 | 63.9 | met |
+| `carrier_frequency` (GHz) | 1.8 to 2.2 | 1.985 | 1.946 | 1.970 | 2.017 | 2.047 | met |
+| `tx_vds_peak` (V) | at most 1.32 | 1.205 | 1.145 | 1.130 | 1.248 | 1.264 | met |
+| `delay_rise` (ns) | at most 40 | 10.5 | 18.2 | 17.0 | 7.4 | 9.4 | met |
+| `delay_fall` (ns) | at most 40 | 19.4 | 17.5 | 19.7 | 21.6 | 19.6 | met |
+| `duty_error_30` (points) | ±3 | 0.44 | -0.04 | 0.13 | 0.70 | 0.51 | met |
+| `duty_error_50` (points) | ±3 | 0.44 | -0.03 | 0.13 | 0.69 | 0.50 | met |
+| `duty_error_80` (points) | ±3 | 0.44 | -0.03 | 0.13 | 0.71 | 0.51 | met |
+| `power` (mW, 50% duty) | at most 14 | 5.73 | | | | | met |
+| `bias_startup` (us) | at most 10 | 0.100 | 0.113 | 0.106 | 0.098 | 0.092 | met |
 | `bias_loop_gain` (dB) | at most -3 | -9.12 | -8.97 | -8.89 | -9.28 | -9.09 | met |
+| `core_decode` (errors, `signoff/rx_core.toml`) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | `model_agreement`, `model_bench` | 3 ns, 0 | | | | | | not built, pending |
 
-The stretch rows, 20 ns on each edge, are missed on the rising edge at every corner but ff_cold (13.6 ns), and on the falling edge at ss_hot (23.3 ns). At ss_cold, 40 fixed-seed mismatch samples give `decode_40mv` and `reject_10mv` met, with no missed 40 mV burst and no toggle at 10 mV in any sample. The smallest margins over those samples are 1.8 mV at 40 mV and 5.4 mV at 10 mV. The planted fault `tests/faults/rx_bias_startup_open.patch` was caught: with the start-up device open, `bias_startup` read 25 us at ss_cold and ff_cold, against 10 us.
+| Bench | Command |
+|---|---|
+| `link` | `signoff sim signoff/ascent_bridge.toml link --corner tt` and `--corner ss_cold,ss_hot,ff_cold,ff_hot -j 5` |
+| `carrier` | `signoff sim signoff/ascent_bridge.toml carrier --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4` |
+| `startup`, `bias_loop` | `signoff sim signoff/ascent_bridge.toml startup bias_loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` |
+| `core` | `signoff sim signoff/rx_core.toml core --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` |
+| `rx_mismatch` | `signoff sim signoff/ascent_bridge.toml rx_mismatch --corner ss_cold --samples 40 -j 3` |
 
-The rising edge is the open problem. At tt the carrier takes 33 to 50 ns to reach half its amplitude at the rectifier in the `link` run, while the receiver adds about 5 ns, so the TX start is what must be mended (see `doc/design_notes.rst`). The duty-error misses at the slow corners follow from the same edge.
+The stretch rows, 20 ns on each edge, are met on the rising edge at every corner and on the falling edge at every corner but ff_cold (21.6 ns). A rerun of the tt `link` deck with a 0.1 ns maximum step read 10.56 ns rising and 19.59 ns falling, against 10.54 and 19.37 ns at the bench's own step.
+
+At ss_cold all 40 fixed-seed mismatch samples decode every 40 mV burst and none toggles at 10 mV (`decode_40mv` and `reject_10mv` met). Over those samples the 40 mV margin has a mean of 8.84 mV, a sigma of 2.90 mV and a least value of 1.83 mV (sample 3), and the 10 mV margin a mean of 10.13 mV, a sigma of 2.96 mV and a least value of 5.15 mV (sample 14). At ss_hot the receiver has no margin for mismatch: 2 of 40 samples fail in the recorded run of `doc/mismatch.rst`, which the specification does not hold but `signoff/pending` lists.
+
+Without mismatch the `core` bench reads the margins and the receiver's own delays below, from the carrier's half-amplitude crossing to the output edge.
+
+| Figure (`core`, extracted) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| margin at 40 mV / 10 mV (mV) | 5.94 / 7.47 | 8.65 / 10.33 | 3.38 / 4.05 | 9.97 / 11.62 | 3.34 / 4.77 |
+| receiver delay, rise / fall (ns) | 11.15 / 11.14 | 11.84 / 11.82 | 14.07 / 14.60 | 9.09 / 8.89 | 11.98 / 10.60 |
+
+The drawn core passes the kit's KLayout DRC with no error, matches its schematic in netgen, and is extracted by Magic. It measures 451.8 um by 201.5 um (`rx_core.area_um2` of 91047) and adds 1030 fF of wiring, most of it the MIM bottom plates on `grx`. The planted wiring slip `tests/faults/rx_core_centroid_slip.patch`, one signal unit's drain on `ref`, is caught by LVS, and the planted open start-up device `tests/faults/rx_bias_startup_open.patch` is caught by `bias_startup` at ss_cold and ff_cold.
+
+![RX core layout](doc/rx_core_layout.png)
+
+The TX start figures from `carrier` are below (same run). The start is the time from the PWM edge to half the settled amplitude at the rectifier input, for the first burst and for a second one after 400 ns off. `make carrier-start` reruns tt and ss_hot with a 10 ps step and with the link's integration settings. In its run on commit 520f34c, whose TX is the one above, the start read 2.79 and 3.15 ns at tt and 4.22 and 4.68 ns at ss_hot, both bursts alike within 0.01 ns.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| start, first / second burst (ns) | 2.80 / 2.80 | 7.47 / 7.46 | 4.22 / 4.22 | 1.92 / 1.92 | 2.18 / 2.18 |
+| stop (ns) | 2.40 | 2.85 | 2.76 | 1.91 | 2.06 |
+| release skew between stages (ps) | 28 | 209 | 47 | 5 | 30 |
+| stage shares (%) | 33.4 / 33.2 / 33.3 | 32.4 / 33.3 / 34.4 | 33.0 / 33.9 / 33.2 | 35.0 / 33.4 / 31.6 | 35.0 / 33.7 / 31.3 |
+| lowest node A / B through the start (V) | 0.665 / 0.339 | 0.635 / 0.332 | 0.628 / 0.322 | 0.700 / 0.372 | 0.718 / 0.372 |
+
+The start is slowest at ss_cold (7.5 ns), where the release skew between the stages is 209 ps against the plan's 50 ps. The stage shares stray outside 1% of a third at ss_cold and at ff. Both are recorded in `doc/design_notes.rst`, and neither moves a row.
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. Until every part of the specification is built, the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module for the layout, Magic and netgen, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. Until every part of the specification is built, the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason. A row that is missed and not listed there makes `signoff run` end in SIGNOFF FAIL with exit status 1, so `make test` and CI fail.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the `link` bench at tt and prints its figures |
-| `make test` | runs all that CI runs: the coupler test, the measurement tests, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | runs the `link` bench at tt, which takes about 23 minutes, then prints its figures and whether each row is met; it exits 1 if a row is missed |
+| `make test` | runs all that CI runs: the coupler test, the measurement tests, the layout, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the RX core into `build/rx_core.gds` and its picture into `doc/rx_core_layout.png` |
 
 To run one bench at one corner while you design, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt`.
 
+These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`.
+
+| Command | What it runs | Results |
+|---|---|---|
+| `make carrier-start` | `carrier` at tt and ss_hot with a 10 ps step and with the link's integration settings | above |
+| `make crossed` | `carrier`, `startup`, `bias_loop` and `core` at ten crossed corners | `doc/crossed_corners.rst` |
+| `make mismatch-100` | `rx_mismatch`, 100 samples at ss_cold | `doc/mismatch.rst` |
+| `make mismatch-hot` | `rx_mismatch`, 40 samples at ss_hot | `doc/mismatch.rst` (2 of 40 fail) |
+
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under `spice/`. The leaves are the cells that the sign-off configuration lists. The levels are included by the benches.
+Each block is one hand-written SPICE subcircuit under `spice/`. The leaves are the cells that the sign-off configurations list. The levels are included by the benches.
 
 | Block | Ports | Content |
 |---|---|---|
-| `tx_stage_n` | dp dn src body clamp_p clamp_n bias | NMOS cross-coupled pair with C_B and R_B gate coupling, a replica diode that sets the gate bias, a clamp on each gate, and Cp as single-ended MIMs to the source |
-| `tx_stage_p` | dp dn src clamp_p clamp_n bias | the same with PMOS, source and n-well at the ballasted `vtx` |
-| `tx_drive` | pwm hi lo bias_out clamp_p clamp_n ref refn | keying of one stage between its own rails: clamp drive with about 0.2 ns of stagger, and a switched bias current with a short boost at each edge |
-| `tx_bias` | vtx gtx ref refn | resistor-fed PMOS diode giving the mirror gates of the three drives |
-| `rx_rectifier` | inp inn rect ref vdd grx ibias | signal and replica pairs of 256 um² per device on a shared tail, AC-coupled gates, rppd loads, and the threshold as a fixed gate step |
+| `tx_stage_n` | dp dn src body clamp hold rb gp gn | NMOS cross-coupled pair with C_B and R_B gate coupling, the replica diode on the hold node, a clamp on each gate, and Cp as single-ended MIMs to the source |
+| `tx_stage_p` | dp dn src clamp hold rb gp gn | the same with PMOS, source and n-well at the ballasted `vtx` |
+| `tx_start` | hold rb gp gn src charge fast fast_b run run_b vtx gtx | start switches of stages 1 and 3: NMOS and PMOS window switches from each gate to the hold node, the R_B switch, the hold MIM and the charge-return MIM |
+| `tx_start_m` | hold rb gp gn src charge fast_b run_b vtx | the same for the middle stage, PMOS only |
+| `tx_timing` | pwmi vtx gtx fast fast_b comp comp_b kick kick_b | one delay chain between `gtx` and `vtx` giving the start window, the charge-return lines and the kick lines of all three stages |
+| `tx_drive` | pwm hi lo clamp | the clamp drive of one stage between its own rails |
+| `tx_bias` | vtx gtx feed1 feed2 feed3 node_b | resistor-fed reference, the always-on feeds of the three hold nodes, and the sink that returns stage 2's feed from node B |
+| `rx_core` | inp inn out vdd grx ibias_rect ibias_cmp | the drawn core, `rx_rectifier` and `rx_comparator`, kit devices only |
+| `rx_rectifier` | inp inn rect ref vdd grx ibias | signal and replica pairs of 256 um² per device on a shared tail, AC-coupled gates, the replica gates split by plus and minus dV, rppd loads |
 | `rx_comparator` | rect ref out vdd grx ibias | preamplifier with rppd loads, hysteresis stage with cross-coupled PMOS loads, and a CMOS output stage |
 | `rx_bias` | vdd grx ibias_rect ibias_cmp | beta-multiplier in weak inversion with K = 8 and a start-up circuit, sourcing about 5 uA into each port |
-| `tx_top` | pwm vtx gtx t1p t1n t1c t2p t2n t2c t3p t3n t3c | the three stages and drives, the ballast, Cs between neighbours, the stack divider and its decoupling, and the input buffer |
+| `tx_top` | pwm vtx gtx t1p t1n t1c t2p t2n t2c t3p t3n t3c | the three stages with their drives and start switches, the chain, the ballast, Cs between neighbours, the kick MIMs, the stack divider and its decoupling, and the input buffer |
 | `coupler` | t1p t1n t1c t2p t2n t2c t3p t3n t3c rp rn rc | the lumped coils: 5 nH end to end, Q of 4 at 2 GHz, k of 0.008 to RX, kp of -0.02 between neighbours |
-| `rx_core` | inp inn out vdd grx ibias_rect ibias_cmp | rectifier and comparator, the part that will be drawn |
 | `rx_top` | rp rn rc vdd grx out | C_rx, the core and the bias |
 | `link` | pwm vtx gtx vdd grx out | the whole IP |
 
-The coils are ideal L, K and R elements, because the kit has no inductor model for ngspice. The stack runs from `vtx` through an rppd ballast of about 14 ohm. Nodes A and B of the stack are the centre taps `t2c` (with `t3c`) and `t1c`.
+The coils are ideal L, K and R elements, because the kit has no inductor model for ngspice. The stack runs from `vtx` through an rppd ballast of about 14 ohm. Nodes A and B of the stack are the centre taps `t2c` (with `t3c`) and `t1c`, held at 2/3 and 1/3 of the stack by a 1 mA divider while keyed off.
 
 ## Benches
 
@@ -75,25 +123,28 @@ Every bench is a plain ngspice deck under `benches/`. PWM enters through a kit b
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | `link` | whole IP, one PWM period each at 80, 30 and 50% duty | `decode_errors`, `delay_rise_ns`, `delay_fall_ns`, `duty_error_30_pct`, `duty_error_50_pct`, `duty_error_80_pct`, `power_mw` |
-| `carrier` | whole IP, one 300 ns burst | `carrier_peak_mv`, `carrier_ghz`, `vds_peak_v`, with the gate peaks, each stage's share of the stack, `start_ns` and `stop_ns` |
-| `rx_mismatch` | `rx_top` through the coupler, bursts set to 40 mV and then 10 mV peak at the loaded rectifier input | `missed_40mv`, `toggles_10mv`, and the margins in mV |
-| `startup` | `rx_bias` loaded by a diode-connected NMOS on each port, in three runs: `vdd` ramped from 0 V, held with `.ic` forcing the zero-current state, and a 1 us brown-out to 0.3 V | `settle_us` and the start-up device's residual current |
-| `bias_loop` | `rx_bias` broken at the mirror gate, AC | `loop_gain_db` |
+| `carrier` | whole IP, a 150 ns burst and a 60 ns burst after 400 ns off | `carrier_peak_mv`, `carrier_ghz`, `vds_peak_v`, with the gate peaks, each stage's share, `start_1_ns`, `start_2_ns`, `start_ns`, `stop_ns`, `release_skew_ps`, each stage's gate fraction of its bias at the window's end, and the lowest node A and B |
+| `rx_mismatch`, `core` | `rx_top` through the coupler, bursts set to 40 mV and then 10 mV peak at the loaded rectifier input, then a slow sweep | `missed_40mv`, `toggles_10mv`, `decode_errors` (their sum), the margins in mV and the receiver's own delays |
+| `startup` | `rx_top` with its coil grounded through the coupler, in three runs: `vdd` ramped from 0 V, held with `.ic` forcing the zero-current state, and a 1 us brown-out to 0.3 V | `settle_us` and the start-up device's residual current |
+| `bias_loop` | `rx_bias` broken at the mirror gate, each copy biasing an `rx_core`, AC | `loop_gain_db` |
 
-Note that `startup` loads the bias with stand-in diodes, not with `rx_top`. The link figures are read by `benches/link_measure.ctl` and the mismatch counts by `benches/rx_mismatch_count.ctl`, which `tests/measure_test.sh` checks on known waveforms. The `link` and `carrier` decks integrate with the trapezoidal rule at `reltol=1e-3`, because the global `method=gear reltol=1e-4` made `link` take about an hour a corner (see `doc/design_notes.rst`).
+The figures are read by sourced control scripts (`benches/*_measure.ctl`, `benches/rx_mismatch_count.ctl`), which `tests/measure_test.sh` checks on known waveforms. The `link` and `carrier` decks integrate with the trapezoidal rule at `reltol=1e-3`, because the global `method=gear reltol=1e-4` made `link` take about an hour a corner (see `doc/design_notes.rst`).
 
 ### CPU time
 
-The minutes below are each run's time from its deck being written to its log being closed, in the same CI run, with every run on one thread and the 8 cores shared. The whole `bash .ci/run` took 1103 s of wall time (18.4 minutes).
+The minutes below are each run's time from its deck being written to its log being closed, in the runs named above, with every run on one thread and up to nine runs sharing the 8 cores.
 
-| Bench | Runs | Minutes a run |
+| Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| `link` | 5 corners | 6.7 (ss_cold) to 15.3 (tt) |
-| `carrier` | 5 corners | 3.1 to 3.5 |
-| `rx_mismatch` | 40 samples at ss_cold | 1.3 to 2.0 |
-| `startup` | 5 corners, and 5 more under the planted fault | under 0.1 |
+| `link` | 5 corners | 9.0 (ss) to 23.0 (tt) |
+| `carrier` | 5 corners | 6.7 to 7.5 |
+| `rx_mismatch` | 40 samples at ss_cold | 2.9 to 6.1 |
+| `core` | 5 corners, in `signoff/rx_core.toml` | 3.4 to 4.4 |
+| `startup` | 5 corners, and 5 more under the planted fault | under 0.5 |
 | `bias_loop` | 5 corners | under 0.1 |
+
+The `link` bench at tt is the longest single run, so a CI run takes at least about 25 minutes however many cores it has. `.ci/run` prints its own wall time on its last line.
 
 ## Documents
 
-`doc/design_review.rst` lists each fault found in the plan with the test that covers it, and `doc/design_notes.rst` records each design failure met while building, with its cause and fix. The specification's rows and corners are in `signoff/ascent_bridge.limits.toml`, a copy of the locked file that the configuration includes.
+`doc/design_review.rst` lists each fault found in the plan and in the start circuit's proposal, with the test that covers it. `doc/design_notes.rst` records each design failure met while building, with its cause and fix. `doc/crossed_corners.rst` and `doc/mismatch.rst` hold the records. The specification's rows and corners are in `signoff/ascent_bridge.limits.toml` and `signoff/rx_core.limits.toml`, copies of the locked files that the two configurations include.
