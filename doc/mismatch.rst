@@ -45,7 +45,7 @@ reads the drawn core.
 
 The 40 samples of the locked rows were run again on the extracted core with
 ``signoff sim signoff/ascent_bridge.toml rx_mismatch --corner ss_cold
---samples 40 -j 3`` on commit 3ee23a3. None failed. The 40 mV margin had a
+--samples 40 -j 3`` on commit 15d0dff. None failed. The 40 mV margin had a
 mean of 8.84 mV, a sigma of 2.90 mV and a least value of 1.83 mV (sample 3),
 and the 10 mV margin 10.13, 2.96 and 5.15 mV (sample 14). The wiring moves
 the 40 mV margin down by about 1 mV and widens both spreads.
