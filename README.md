@@ -13,11 +13,11 @@ ascent-bridge is the isolated PWM channel of a GaN gate-driver power-management 
 Every analog block is transistors on the kit's devices. The TX is simulated as a schematic with estimated wire loads, and the RX core from its drawn and extracted layout. The real-number model is not written yet.
 
 
-The TX starts each burst from switch edges rather than from noise. Each stage's gate bias is held on a capacitor between bursts, and one timing chain (`tx_timing`) ties every gate to its bias through low-resistance switches (`tx_start`, `tx_start_m`) for about 0.6 ns after the PWM edge, then kicks every tank with a charge step on its drains. The carrier reaches half its amplitude 2.8 ns after the edge at tt, the same for every burst and within 0.4 ns at the link's integration settings. The RX threshold is set by splitting the replica pair's gates by plus and minus 8.5 mV about the signal pair's bias, so the threshold is a carrier amplitude at every temperature. The RX core is drawn (`layout/rx_core.py`), and every receiver figure below comes from its extraction.
+The TX starts each burst from switch edges rather than from noise. Each stage's gate bias is held on a capacitor between bursts, and one timing chain (`tx_timing`) ties every gate to its bias through low-resistance switches (`tx_start`, `tx_start_m`) for about 0.6 ns after the PWM edge, then kicks every tank with a charge step on its drains. The carrier reaches half its amplitude 2.8 ns after the edge at tt, the same for every burst and within 0.5 ns at the link's integration settings. The RX threshold is set by splitting the replica pair's gates by plus and minus 8.5 mV about the signal pair's bias, so the threshold is a carrier amplitude at every temperature. The RX core is drawn (`layout/rx_core.py`), and every receiver figure below comes from its extraction.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the design as merged in commit 46662ff, which later commits leave unchanged. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only). Each row was run with the command in the last column of the run table below.
+The figures below come from `signoff sim` runs of the design as merged in commit 46662ff, which later commits leave unchanged. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only). Each bench was run with the command in the table below the results.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Without mismatch the `core` bench reads the margins and the receiver's own delay
 | margin at 40 mV / 10 mV (mV) | 5.94 / 7.47 | 8.65 / 10.33 | 3.38 / 4.05 | 9.97 / 11.62 | 3.34 / 4.77 |
 | receiver delay, rise / fall (ns) | 11.15 / 11.14 | 11.84 / 11.82 | 14.07 / 14.60 | 9.09 / 8.89 | 11.98 / 10.60 |
 
-The drawn core passes the kit's KLayout DRC with no error, matches its schematic in netgen, and is extracted by Magic. It measures 451.8 um by 201.5 um (`rx_core.area_um2` of 91047) and adds 1030 fF of wiring, most of it the MIM bottom plates on `grx`. The planted wiring slip `tests/faults/rx_core_centroid_slip.patch`, one signal unit's drain on `ref`, is caught by LVS, and the planted open start-up device `tests/faults/rx_bias_startup_open.patch` is caught by `bias_startup` at ss_cold and ff_cold.
+In `signoff run signoff/rx_core.toml --only drc,lvs,pex` on commit 46662ff the drawn core passed the kit's KLayout DRC with no error, matched its schematic in netgen, and was extracted by Magic. It measures 451.8 um by 201.5 um (`rx_core.area_um2` of 91047) and adds 1032 fF of wiring (`rx_core.wiring_fF`), most of it the MIM bottom plates on `grx`. The planted wiring slip `tests/faults/rx_core_centroid_slip.patch`, one signal unit's drain on `ref`, must fail LVS, and the planted open start-up device `tests/faults/rx_bias_startup_open.patch` must fail `bias_startup`. It did so at ss_cold and ff_cold in a `signoff run --only faults` with the new `startup` bench on commit 2d07c2e. Both are checked in every CI run.
 
 ![RX core layout](doc/rx_core_layout.png)
 
