@@ -143,7 +143,7 @@ The minutes below are each run's time from its deck being written to its log bei
 | `startup` | 5 corners, and 5 more under the planted fault | under 0.5 |
 | `bias_loop` | 5 corners | under 0.1 |
 
-The `link` bench at tt is the longest single run, so a CI run takes at least about 25 minutes however many cores it has. `.ci/run` prints its own wall time on its last line.
+The `link` bench at tt is the longest single run, so a CI run takes at least about 25 minutes however many cores it has, against an aim of 30 minutes in all. `bash .ci/run` on a clean clone of commit 7fb1139 with an empty `HOME` took 2668 s (44.5 minutes) on 8 cores and ended `make test: 3 passed, 0 failed`, with SIGNOFF OPEN on `signoff/ascent_bridge.toml` (only the two model rows open) and SIGNOFF PASS on `signoff/rx_core.toml`. Its worst figures for every row are the same as those above.
 
 ## Documents
 
