@@ -24,6 +24,16 @@ ngspice vectors do not cross plots
    each reading in a control variable and names the six coil pairs one by
    one. The ``bias_loop`` bench carries its operating point the same way.
 
+The link bench ran out of its 20-minute guard at tt
+   With the extracted core (132 kit devices, the pairs split into units with
+   dummies, against 72 in the schematic)
+   and the start circuit, ``link`` at tt did not finish in 20 minutes. A
+   0.3 us slice of carrier took 126 s: 8,080 accepted and 4,395 rejected
+   steps at about 2.8 ms a Newton iteration. KLU and a looser ``abstol`` and
+   ``vntol`` each saved under 10%, so neither was kept. The guard is now 45
+   minutes, and the whole run took 23 minutes at tt, 18 at ff and 9 at ss.
+   CI therefore takes about 45 minutes against its 30-minute aim.
+
 TX
 --
 
