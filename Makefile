@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test fit-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
 
 link: layout
 	signoff sim $(CONFIG) link --corner tt
@@ -20,7 +20,7 @@ mismatch-hot: layout
 # run every part even when one fails, then report them together
 test:
 	@passed=0; failed=0; \
-	for target in coupler-test measure-test signoff; do \
+	for target in coupler-test measure-test fit-test signoff; do \
 	  if $(MAKE) --no-print-directory $$target; then passed=$$((passed + 1)); \
 	  else failed=$$((failed + 1)); echo "make $$target failed"; fi; \
 	done; \
@@ -33,6 +33,9 @@ coupler-test:
 
 measure-test:
 	bash tests/measure_test.sh
+
+fit-test:
+	python3 tests/model_fit_test.py
 
 # the drawn RX core and its picture; sign-off reads the GDS
 layout:

@@ -1,0 +1,34 @@
+Model fit: one link period on transistors
+.include ../../spice/tx_top.spice
+.include ../../spice/coupler.spice
+.include ../../spice/rx_top.spice
+.include ../../spice/link.spice
+
+* the link bench's integration settings
+.option method=trap reltol=1e-3 trtol=15
+
+* supplies through their bond wires
+vtx_src vtx_s 0 {vtx}
+rtx vtx_s vtx 0.5
+vdd_src vdd_s 0 {vdd}
+rdd vdd_s vdd 0.5
+vbench bench 0 {vtx}
+vload load 0 {vdd}
+
+* one period at 500 kHz and 50% duty
+vpwm pwm_in 0 pwl(0 0 0.5u 0 0.5002u {vtx} 1.5u {vtx} 1.5002u 0)
+xbuffer pwm pwm_in bench 0 sg13g2_buf_1
+xlink pwm vtx 0 vdd 0 out link
+
+* output load
+xinverter out_b out load 0 sg13g2_inv_1
+cload out 0 50f
+
+.control
+save v(pwm) v(out)
+tran 1n 2.5u
+set wr_singlescale
+set wr_vecnames
+wrdata link_period.txt v(pwm) v(out)
+.endc
+.end
