@@ -5,10 +5,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test fit-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
+.PHONY: link model test coupler-test measure-test fit-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
 
 link: layout
+	@echo "link: simulating the whole link at tt (about 23 minutes on one core, silent until it ends)"
+	@echo "link: it prints each row's figure, and make exits 1 if a row is missed"
 	signoff sim $(CONFIG) link --corner tt
+
+# the model bench at one corner: block fits, the model in Icarus, one transistor period
+model: layout
+	@echo "model: fitting the model at tt and comparing it with one transistor period (about 8 minutes)"
+	signoff sim $(CONFIG) model --corner tt
 
 # mismatch records, kept out of make test for their run time
 mismatch-100: layout
