@@ -4,8 +4,9 @@ CONFIG := signoff/ascent_bridge.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
+MODEL_SOURCES := $(wildcard model/*.sv)
 
-.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test model-test model-records layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
 
 link: layout
 	signoff sim $(CONFIG) link --corner tt
@@ -20,7 +21,7 @@ mismatch-hot: layout
 # run every part even when one fails, then report them together
 test:
 	@passed=0; failed=0; \
-	for target in coupler-test measure-test signoff; do \
+	for target in coupler-test measure-test model-test signoff; do \
 	  if $(MAKE) --no-print-directory $$target; then passed=$$((passed + 1)); \
 	  else failed=$$((failed + 1)); echo "make $$target failed"; fi; \
 	done; \
@@ -33,6 +34,18 @@ coupler-test:
 
 measure-test:
 	bash tests/measure_test.sh
+
+model-test:
+	bash tests/model_test.sh
+
+build/model/link_model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# records on the link model from one parameter file, kept out of make test
+model-records: build/model/link_model_tb.vvp
+	@if [ -z "$(PARAMS)" ]; then echo "usage: make model-records PARAMS=path/to/params"; exit 1; fi
+	$(PYTHON_EXE) tools/model_records.py --params $(PARAMS) --vvp $< --out doc/model_records.rst
 
 # the drawn RX core and its picture; sign-off reads the GDS
 layout:
