@@ -104,8 +104,9 @@ module link_model_tb;
     if (pulse_ns < 0.0 || pulse_ns >= period_ns)
       $fatal(1, "+pulse_ns must lie between 0 and the period");
     for (int k = 0; k < periods; k++) begin
-      duty_pct[k] = plusarg_real($sformatf("duty%0d", k), k == 0 ? 30.0 : k == 1 ? 50.0 : 80.0);
+      duty_pct[k] = plusarg_real($sformatf("duty%0d", k), k == 0 ? 30.0 : k == 1 ? 50.0 : k == 2 ? 80.0 : -1.0);
       if (pulse_ns > 0.0) duty_pct[k] = 100.0 * pulse_ns / period_ns;
+      else if (duty_pct[k] == -1.0) $fatal(1, "missing +duty%0d for %0d periods", k, periods);
       if (duty_pct[k] <= 0.0 || duty_pct[k] >= 100.0)
         $fatal(1, "+duty%0d must lie between 0 and 100", k);
       label[k] = duty_label(duty_pct[k]);
@@ -212,7 +213,7 @@ module link_model_tb;
         $display("edge %s %0d pwm_ns=%.4f out_ns=none delay_ns=none", kind, edge_index / 2 + 1, value);
     end
     $display("bench_failures = %0d", bench_failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule

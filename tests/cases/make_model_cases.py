@@ -217,6 +217,13 @@ def main():
                ["duty_error_12p5_pct = 0.2 +- 0.001", "duty_error_50_pct = 0 +- 0.001",
                 "bench_failures = 2 +- 0"], stub, "+duties=2 +duty0=12.5 +duty1=50", stub=True)
 
+    stub = {"stub_rise0": 5, "stub_fall0": 9, "stub_rise1": 5, "stub_fall1": 5}
+    write_case("model_bench_fixed_pulse", "Stand-in with two 25 ns pulses, the first 4 ns wider at the output",
+               ["delay_fall_ns = 9 +- 0.001", "duty_error_1p25_pct = 0.2 +- 0.001", "bench_failures = 0 +- 0"],
+               stub, "+duties=2 +pulse_ns=25", stub=True)
+    write_case("model_missing_duty", "Four periods with only three duties",
+               ["fatal missing +duty3 for 4 periods"], HAND, plusargs="+duties=4")
+
     stub = {"stub_rise0": 5, "stub_fall0": 5, "stub_rise1": 5, "stub_fall1": 5, "stub_rise2": 5, "stub_fall2": 5,
             "stub_unknown_ns": 3000}
     write_case("model_bench_unknown_output", "Stand-in driving x at 3000 ns, then clean",
