@@ -86,8 +86,6 @@ module link_model_tb;
     real    worst_fall;
     bit     any_rise;
     bit     any_fall;
-    int     rises;
-    int     falls;
     int     first;
     string  kind;
 
