@@ -81,7 +81,7 @@ module link_model (
 
     // Step every block together
     // Each block reads its input as it was one step earlier, so edges come
-    // out about one step late.
+    // out one or two steps late.
     forever #(step_ps) tick = ~tick;
   end
 

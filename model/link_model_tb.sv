@@ -30,6 +30,8 @@ module link_model_tb;
 
   real   matched_ns [2 * MAX_PERIODS];
   bit    matched [2 * MAX_PERIODS];
+  real   duty_error_pct [MAX_PERIODS];
+  bit    measured [MAX_PERIODS];
   int    bench_failures = 0;
 
   link_model dut (.pwm(pwm), .out(out));
@@ -53,6 +55,15 @@ module link_model_tb;
     for (int i = 0; i < text.len(); i++)
       if (text.substr(i, i) == ".") return {text.substr(0, i - 1), "p", text.substr(i + 1, text.len() - 1)};
     return text;
+  endfunction
+
+  // Walk the PWM edges in order, rises at even indices
+  function automatic real pwm_edge_ns(input int edge_index);
+    return edge_index % 2 == 0 ? pwm_rise_ns[edge_index / 2] : pwm_fall_ns[edge_index / 2];
+  endfunction
+
+  function automatic string edge_kind(input int edge_index);
+    return edge_index % 2 == 0 ? "rise" : "fall";
   endfunction
 
   function automatic void fail(input string message);
@@ -81,7 +92,6 @@ module link_model_tb;
     real    value;
     real    window_end;
     real    delay;
-    real    error;
     real    worst_rise;
     real    worst_fall;
     bit     any_rise;
@@ -129,86 +139,91 @@ module link_model_tb;
 
     // Match each PWM edge with the first output edge of its kind before the next PWM edge
     for (int edge_index = -1; edge_index < 2 * periods; edge_index++) begin
-      value = edge_index < 0 ? 0.0 : edge_index % 2 == 0 ? pwm_rise_ns[edge_index / 2] : pwm_fall_ns[edge_index / 2];
-      if (edge_index + 1 >= 2 * periods) window_end = end_ns;
-      else window_end = (edge_index + 1) % 2 == 0 ? pwm_rise_ns[(edge_index + 1) / 2] : pwm_fall_ns[(edge_index + 1) / 2];
+      value = edge_index < 0 ? 0.0 : pwm_edge_ns(edge_index);
+      window_end = edge_index + 1 < 2 * periods ? pwm_edge_ns(edge_index + 1) : end_ns;
       first = -1;
       for (int n = 0; n < out_edges && n < MAX_EDGES; n++) begin
-        if (out_edge_ns[n] < value || out_edge_ns[n] >= window_end) continue;
-        if (first < 0 && edge_index >= 0 && out_edge_up[n] == (edge_index % 2 == 0)) first = n;
-        else begin
+        if (out_edge_ns[n] >= value && out_edge_ns[n] < window_end) begin
           kind = out_edge_up[n] ? "rise" : "fall";
-          if (edge_index < 0) fail($sformatf("extra %s at %.4f ns, before the first pwm edge", kind, out_edge_ns[n]));
-          else fail($sformatf("extra %s at %.4f ns, after pwm %s %0d", kind, out_edge_ns[n],
-                              edge_index % 2 == 0 ? "rise" : "fall", edge_index / 2 + 1));
+          if (first < 0 && edge_index >= 0 && out_edge_up[n] == (edge_index % 2 == 0)) first = n;
+          else if (edge_index < 0) fail($sformatf("extra %s at %.4f ns, before the first pwm edge", kind, out_edge_ns[n]));
+          else fail($sformatf("extra %s at %.4f ns, after pwm %s %0d", kind, out_edge_ns[n], edge_kind(edge_index),
+                              edge_index / 2 + 1));
         end
       end
-      if (edge_index < 0) continue;
-      matched[edge_index] = first >= 0;
-      if (first >= 0) matched_ns[edge_index] = out_edge_ns[first];
-      else fail($sformatf("missing %s %0d after pwm at %.4f ns", edge_index % 2 == 0 ? "rise" : "fall", edge_index / 2 + 1, value));
+      if (edge_index >= 0) begin
+        matched[edge_index] = first >= 0;
+        if (first >= 0) matched_ns[edge_index] = out_edge_ns[first];
+        else fail($sformatf("missing %s %0d after pwm at %.4f ns", edge_kind(edge_index), edge_index / 2 + 1, value));
+      end
     end
 
     // Check every edge's delay
     any_rise = 0;
     any_fall = 0;
     for (int edge_index = 0; edge_index < 2 * periods; edge_index++) begin
-      if (!matched[edge_index]) continue;
-      value = edge_index % 2 == 0 ? pwm_rise_ns[edge_index / 2] : pwm_fall_ns[edge_index / 2];
-      delay = matched_ns[edge_index] - value;
-      kind = edge_index % 2 == 0 ? "rise" : "fall";
-      if (delay > DELAY_LIMIT_NS)
-        fail($sformatf("delay %s %0d is %.4f ns, over %.0f ns", kind, edge_index / 2 + 1, delay, DELAY_LIMIT_NS));
-      if (edge_index % 2 == 0) begin
-        if (!any_rise || delay > worst_rise) worst_rise = delay;
-        any_rise = 1;
-      end else begin
-        if (!any_fall || delay > worst_fall) worst_fall = delay;
-        any_fall = 1;
+      if (matched[edge_index]) begin
+        delay = matched_ns[edge_index] - pwm_edge_ns(edge_index);
+        if (delay > DELAY_LIMIT_NS)
+          fail($sformatf("delay %s %0d is %.4f ns, over %.0f ns", edge_kind(edge_index), edge_index / 2 + 1, delay,
+                         DELAY_LIMIT_NS));
+        if (edge_index % 2 == 0) begin
+          if (!any_rise || delay > worst_rise) worst_rise = delay;
+          any_rise = 1;
+        end else begin
+          if (!any_fall || delay > worst_fall) worst_fall = delay;
+          any_fall = 1;
+        end
       end
     end
 
     // Check every period's duty error
     for (int k = 0; k < periods; k++) begin
-      if (!matched[2 * k] || !matched[2 * k + 1]) begin
+      measured[k] = matched[2 * k] && matched[2 * k + 1];
+      if (!measured[k])
         fail($sformatf("duty error of period %0d (%s%%) not measurable", k + 1, label[k]));
-        continue;
+      else begin
+        duty_error_pct[k] = ((matched_ns[2 * k + 1] - matched_ns[2 * k]) - (pwm_fall_ns[k] - pwm_rise_ns[k]))
+                            / period_ns * 100.0;
+        if (duty_error_pct[k] > DUTY_LIMIT_PCT || duty_error_pct[k] < -DUTY_LIMIT_PCT)
+          fail($sformatf("duty error of period %0d (%s%%) is %.4f points, over %.0f", k + 1, label[k],
+                         duty_error_pct[k], DUTY_LIMIT_PCT));
       end
-      error = ((matched_ns[2 * k + 1] - matched_ns[2 * k]) - (pwm_fall_ns[k] - pwm_rise_ns[k])) / period_ns * 100.0;
-      if (error > DUTY_LIMIT_PCT || error < -DUTY_LIMIT_PCT)
-        fail($sformatf("duty error of period %0d (%s%%) is %.4f points, over %.0f", k + 1, label[k], error, DUTY_LIMIT_PCT));
     end
 
-    // Print the figures
+    // Print the worst delays
     if (any_rise) $display("delay_rise_ns = %.4f", worst_rise);
     else $display("delay_rise_ns = none");
     if (any_fall) $display("delay_fall_ns = %.4f", worst_fall);
     else $display("delay_fall_ns = none");
+
+    // Print the largest duty error of each duty, sign kept
     for (int k = 0; k < periods; k++) begin
-      bit   repeated;
-      bit   found;
-      real  worst;
+      bit  repeated;
+      bit  found;
+      real worst;
       repeated = 0;
-      for (int j = 0; j < k; j++) if (label[j] == label[k]) repeated = 1;
-      if (repeated) continue;
       found = 0;
+      for (int j = 0; j < k; j++) if (label[j] == label[k]) repeated = 1;
       for (int j = k; j < periods; j++) begin
-        if (label[j] != label[k] || !matched[2 * j] || !matched[2 * j + 1]) continue;
-        error = ((matched_ns[2 * j + 1] - matched_ns[2 * j]) - (pwm_fall_ns[j] - pwm_rise_ns[j])) / period_ns * 100.0;
-        if (!found || (error < 0.0 ? -error : error) > (worst < 0.0 ? -worst : worst)) worst = error;
-        found = 1;
+        if (label[j] == label[k] && measured[j]) begin
+          if (!found || (duty_error_pct[j] < 0.0 ? -duty_error_pct[j] : duty_error_pct[j]) > (worst < 0.0 ? -worst : worst))
+            worst = duty_error_pct[j];
+          found = 1;
+        end
       end
-      if (found) $display("duty_error_%s_pct = %.4f", label[k], worst);
-      else $display("duty_error_%s_pct = none", label[k]);
+      if (!repeated && found) $display("duty_error_%s_pct = %.4f", label[k], worst);
+      else if (!repeated) $display("duty_error_%s_pct = none", label[k]);
     end
+
+    // Print every edge
     for (int edge_index = 0; edge_index < 2 * periods; edge_index++) begin
-      value = edge_index % 2 == 0 ? pwm_rise_ns[edge_index / 2] : pwm_fall_ns[edge_index / 2];
-      kind = edge_index % 2 == 0 ? "rise" : "fall";
+      value = pwm_edge_ns(edge_index);
       if (matched[edge_index])
-        $display("edge %s %0d pwm_ns=%.4f out_ns=%.4f delay_ns=%.4f", kind, edge_index / 2 + 1, value,
+        $display("edge %s %0d pwm_ns=%.4f out_ns=%.4f delay_ns=%.4f", edge_kind(edge_index), edge_index / 2 + 1, value,
                  matched_ns[edge_index], matched_ns[edge_index] - value);
       else
-        $display("edge %s %0d pwm_ns=%.4f out_ns=none delay_ns=none", kind, edge_index / 2 + 1, value);
+        $display("edge %s %0d pwm_ns=%.4f out_ns=none delay_ns=none", edge_kind(edge_index), edge_index / 2 + 1, value);
     end
     $display("bench_failures = %0d", bench_failures);
     $finish(0);
