@@ -14,6 +14,7 @@ module link_model (
   real tx_on_ns, tx_seed_frac, tx_grow_ns, tx_off_ns, tx_ring_ns;
   real rx_amp_mv, rx_tank_ns;
   real rect_nut_mv, rect_balance_mv, rect_swing_mv, rect_offset_mv, rect_tau_ns;
+  real rect_slow_ns, rect_slow_frac;
   real cmp_up_mv, cmp_dn_mv, cmp_rise_ns, cmp_fall_ns;
 
   real env_tx;
@@ -57,6 +58,8 @@ module link_model (
     rect_swing_mv   = parameter_real("rect_swing_mv");
     rect_offset_mv  = parameter_real("rect_offset_mv");
     rect_tau_ns     = parameter_real("rect_tau_ns");
+    rect_slow_ns    = parameter_real("rect_slow_ns");
+    rect_slow_frac  = parameter_real("rect_slow_frac");
     cmp_up_mv       = parameter_real("cmp_up_mv");
     cmp_dn_mv       = parameter_real("cmp_dn_mv");
     cmp_rise_ns     = parameter_real("cmp_rise_ns");
@@ -67,10 +70,13 @@ module link_model (
     // Reject values the equations cannot take
     if (tx_on_ns < 0.0 || tx_off_ns < 0.0 || cmp_rise_ns < 0.0 || cmp_fall_ns < 0.0)
       $fatal(1, "a delay parameter is negative");
-    if (tx_grow_ns <= 0.0 || tx_ring_ns <= 0.0 || rx_tank_ns <= 0.0 || rect_tau_ns <= 0.0)
+    if (tx_grow_ns <= 0.0 || tx_ring_ns <= 0.0 || rx_tank_ns <= 0.0 || rect_tau_ns <= 0.0
+        || rect_slow_ns <= 0.0)
       $fatal(1, "a time constant is not positive");
     if (tx_seed_frac <= 0.0 || tx_seed_frac >= 1.0)
       $fatal(1, "tx_seed_frac must lie between 0 and 1");
+    if (rect_slow_frac < 0.0 || rect_slow_frac > 1.0)
+      $fatal(1, "rect_slow_frac must lie between 0 and 1");
     if (rect_nut_mv <= 0.0)
       $fatal(1, "rect_nut_mv must be positive");
     if (cmp_up_mv <= cmp_dn_mv)
@@ -102,6 +108,7 @@ module link_model (
     .tick(tick), .step_ns(step_ns), .a_rx(a_rx),
     .rect_nut_mv(rect_nut_mv), .rect_balance_mv(rect_balance_mv), .rect_swing_mv(rect_swing_mv),
     .rect_offset_mv(rect_offset_mv), .rect_tau_ns(rect_tau_ns),
+    .rect_slow_ns(rect_slow_ns), .rect_slow_frac(rect_slow_frac),
     .delta_mv(delta_mv)
   );
 

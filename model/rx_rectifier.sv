@@ -11,11 +11,16 @@ module rx_rectifier (
   input  real  rect_swing_mv,
   input  real  rect_offset_mv,
   input  real  rect_tau_ns,
+  input  real  rect_slow_ns,
+  input  real  rect_slow_frac,
   output real  delta_mv
 );
 
   bit  settled = 0;
   real step_decay;
+  real slow_decay;
+  real fast_mv;
+  real slow_mv;
   real balance_x;
   real last_a_rx;
   real static_mv;
@@ -53,28 +58,35 @@ module rx_rectifier (
   endfunction
 
   // Filter towards the static response
-  // The first step starts from the operating point, as a bench does.
-  // delta_mv lands on its target once within 1e-9 mV, so a settled
-  // rectifier sleeps.
+  // Two poles in parallel share the drive: the load's fast one and a slow
+  // one of rect_slow_frac of the step, which the gate-bias network leaves.
+  // The first step starts from the operating point, as a bench does. Each
+  // pole lands on its target once within 1e-9 mV, so a settled rectifier
+  // sleeps.
   always begin
     @(tick);
     if (!settled) begin
       step_decay = $exp(-step_ns / rect_tau_ns);
+      slow_decay = $exp(-step_ns / rect_slow_ns);
       balance_x = rect_balance_mv / rect_nut_mv;
       static_mv = rect_offset_mv + rect_swing_mv * pair_ratio(a_rx / rect_nut_mv, balance_x);
-      next = static_mv;
+      fast_mv = static_mv;
+      slow_mv = static_mv;
       settled = 1;
     end else begin
       if (a_rx != last_a_rx)
         static_mv = rect_offset_mv + rect_swing_mv * pair_ratio(a_rx / rect_nut_mv, balance_x);
-      next = static_mv + (delta_mv - static_mv) * step_decay;
-      if (next - static_mv < 1.0e-9 && static_mv - next < 1.0e-9) next = static_mv;
+      fast_mv = static_mv + (fast_mv - static_mv) * step_decay;
+      slow_mv = static_mv + (slow_mv - static_mv) * slow_decay;
+      if (fast_mv - static_mv < 1.0e-9 && static_mv - fast_mv < 1.0e-9) fast_mv = static_mv;
+      if (slow_mv - static_mv < 1.0e-9 && static_mv - slow_mv < 1.0e-9) slow_mv = static_mv;
     end
     last_a_rx = a_rx;
+    next = (1.0 - rect_slow_frac) * fast_mv + rect_slow_frac * slow_mv;
     if (next != delta_mv) delta_mv <= next;
 
     // Sleep while settled until the carrier moves
-    if (next == static_mv) @(a_rx);
+    if (fast_mv == static_mv && slow_mv == static_mv) @(a_rx);
   end
 
 endmodule

@@ -7,7 +7,7 @@ trap 'rm -rf "$work"' EXIT
 passed=0
 failed=0
 names="tx_on_ns tx_seed_frac tx_grow_ns tx_off_ns tx_ring_ns rx_amp_mv rx_tank_ns rect_nut_mv
-  rect_balance_mv rect_swing_mv rect_offset_mv rect_tau_ns cmp_up_mv cmp_dn_mv cmp_rise_ns cmp_fall_ns"
+  rect_balance_mv rect_swing_mv rect_offset_mv rect_tau_ns rect_slow_ns rect_slow_frac cmp_up_mv cmp_dn_mv cmp_rise_ns cmp_fall_ns"
 
 # compile the model and the testbench on the link stand-in
 echo "compiling the link model"

@@ -217,7 +217,11 @@ def run_model(binary, params, extra, folder, name):
     for line in result.stdout.splitlines():
         found = re.match(r"(\w+) = (\S+)$", line.strip())
         if found:
-            figures[found.group(1)] = float(found.group(2))
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                # a missing edge prints "none"
+                figures[found.group(1)] = math.inf
     for key in ("delay_rise_ns", "delay_fall_ns", "bench_failures"):
         if key not in figures:
             raise fit.FitError(f"the model run {name} printed no {key}")

@@ -22,7 +22,7 @@ HAND = {
     "tx_on_ns": 1, "tx_seed_frac": 0.05, "tx_grow_ns": 1, "tx_off_ns": 2, "tx_ring_ns": 1,
     "rx_amp_mv": 100, "rx_tank_ns": 1e-4,
     "rect_nut_mv": 50, "rect_balance_mv": 50, "rect_swing_mv": 100, "rect_offset_mv": 0,
-    "rect_tau_ns": 1e-4,
+    "rect_tau_ns": 1e-4, "rect_slow_ns": 100, "rect_slow_frac": 0,
     "cmp_up_mv": 0.01, "cmp_dn_mv": -0.01, "cmp_rise_ns": 4, "cmp_fall_ns": 3,
 }
 
@@ -97,6 +97,17 @@ def filter_delays(params):
     return rise, fall
 
 
+def slow_delays(params):
+    """Return rise and fall delays for a keyed step through an instant fast pole and the slow one."""
+    tau, share = params["rect_slow_ns"], params["rect_slow_frac"]
+    rest = static_mv(params, 0.0)
+    keyed = static_mv(params, params["rx_amp_mv"])
+    step = share * (keyed - rest)
+    rise = params["tx_on_ns"] + tau * math.log(step / (keyed - params["cmp_up_mv"])) + params["cmp_rise_ns"]
+    fall = params["tx_off_ns"] + tau * math.log(step / (params["cmp_dn_mv"] - rest)) + params["cmp_fall_ns"]
+    return rise, fall
+
+
 def duty_label(duty):
     return f"{duty:g}".replace(".", "p")
 
@@ -157,6 +168,12 @@ def main():
     rise, fall = filter_delays(filtered)
     write_case("model_rectifier_filter", f"Keyed step through the rectifier filter: rise {rise:.3f} ns, fall {fall:.3f} ns",
                figure_lines([rise] * 3, [fall] * 3, default_duties, 2000), filtered)
+
+    # the rectifier's slow pole carries most of the step
+    slow_pole = dict(HAND, tx_grow_ns=1e-4, tx_ring_ns=1e-4, rect_slow_ns=20, rect_slow_frac=0.8)
+    rise, fall = slow_delays(slow_pole)
+    write_case("model_rectifier_slow_pole", f"Keyed step with 80% on a 20 ns pole: rise {rise:.3f} ns, fall {fall:.3f} ns",
+               figure_lines([rise] * 3, [fall] * 3, default_duties, 2000), slow_pole)
 
     # a slow start that breaks the delay limit on every rising edge
     slow = dict(HAND, tx_grow_ns=15)
