@@ -79,8 +79,8 @@ module link_model (
       $fatal(1, "rect_slow_frac must lie between 0 and 1");
     if (rect_nut_mv <= 0.0)
       $fatal(1, "rect_nut_mv must be positive");
-    if (cmp_up_mv <= cmp_dn_mv)
-      $fatal(1, "cmp_up_mv must lie above cmp_dn_mv");
+    if (cmp_up_mv < cmp_dn_mv)
+      $fatal(1, "cmp_up_mv must not lie below cmp_dn_mv");
     if (step_ps <= 0.0)
       $fatal(1, "step_ps must be positive");
     step_ns = step_ps / 1000.0;
