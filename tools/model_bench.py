@@ -139,16 +139,16 @@ def fit_tx(folder):
 
 # windows of rx_response.spice in ns: rest, the burst, and the settled levels
 RX_REST = (20, 40)
-RX_BURST = (41, 161)
-RX_QUIET = (161, 281)
-RX_LEVELS = [RX_REST, (140, 160)] + [(stop - 20, stop) for stop in range(340, 821, 60)]
+RX_BURST = (41, 441)
+RX_QUIET = (441, 641)
+RX_LEVELS = [RX_REST, (420, 440)] + [(stop - 15, stop) for stop in range(680, 1001, 40)]
 
 
 def fit_rx(folder, thresholds, vdd):
     table = fit.read_table(os.path.join(folder, "rx_response.txt"),
                            ["v(level)", "rx", "delta", "v(out)"])
     t = table["time"]
-    ghz = fit.carrier_frequency(t, table["rx"], 100e-9, 160e-9) / 1e9
+    ghz = fit.carrier_frequency(t, table["rx"], 300e-9, 440e-9) / 1e9
     grid, rx_env = fit.envelope(t, table["rx"], 1e-9 / ghz)
     delta = np.interp(grid, t, table["delta"]) * 1e3
     amplitude = [fit.settled(grid, rx_env, a * 1e-9, b * 1e-9) * 1e3 for a, b in RX_LEVELS]
@@ -161,12 +161,18 @@ def fit_rx(folder, thresholds, vdd):
     static = fit.rectifier_static(rx_env[steps] * 1e3, nut, balance, swing, offset)
     fast, slow, share = fit.fit_two_lags(grid[steps], static, delta[steps])
 
-    # comparator delays after delta crosses each threshold
+    # comparator delays after the fitted rectifier crosses each threshold
+    # Timing from the fitted curve rather than the circuit's own output puts
+    # what the two poles miss at the crossing into the delays, so the model
+    # keeps the burst's output edges.
+    fitted = ((1 - share) * fit.lag(grid[steps], static, fast)
+              + share * fit.lag(grid[steps], static, slow))
+    burst_time = grid[steps]
     out_level = vdd / 2
-    up = (grid >= RX_BURST[0] * 1e-9) & (grid < RX_BURST[1] * 1e-9)
-    down = (grid >= RX_QUIET[0] * 1e-9) & (grid < RX_QUIET[1] * 1e-9)
-    crossed_up = fit.crossings(grid[up], delta[up], thresholds["cmp_up_mv"], +1)
-    crossed_dn = fit.crossings(grid[down], delta[down], thresholds["cmp_dn_mv"], -1)
+    up = (burst_time >= RX_BURST[0] * 1e-9) & (burst_time < RX_BURST[1] * 1e-9)
+    down = (burst_time >= RX_QUIET[0] * 1e-9) & (burst_time < RX_QUIET[1] * 1e-9)
+    crossed_up = fit.crossings(burst_time[up], fitted[up], thresholds["cmp_up_mv"], +1)
+    crossed_dn = fit.crossings(burst_time[down], fitted[down], thresholds["cmp_dn_mv"], -1)
     out_rise = fit.crossings(t, table["v(out)"], out_level, +1)
     out_fall = fit.crossings(t, table["v(out)"], out_level, -1)
     if len(crossed_dn) == 0 or len(crossed_up) == 0:
@@ -254,7 +260,9 @@ def main():
 
     rx_job = start(os.path.join(fits, "rx_response.spice"), folder,
                    {"fit_ghz": tx["carrier_ghz"],
-                    "fit_drive_v": tx["tx_amp_v"] * RX_DRIVE_SCALE})
+                    "fit_drive_v": tx["tx_amp_v"] * RX_DRIVE_SCALE,
+                    "fit_grow": tx["tx_grow_ns"] * 1e-9,
+                    "fit_ring": tx["tx_ring_ns"] * 1e-9})
     finish(rx_job)
     rx = fit_rx(folder, thresholds, vdd)
     levels = rx.pop("rect_levels")

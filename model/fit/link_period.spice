@@ -4,7 +4,11 @@ Model fit: one link period on transistors
 .include ../../spice/rx_top.spice
 .include ../../spice/link.spice
 
-* the link bench's integration settings
+* the link bench's integration settings, with a 50 ps maximum step
+* At the link bench's own steps, about six a carrier period, the carrier at
+* ss_cold read 43.9 mV at the rectifier against 56.1 mV with a 25 ps step,
+* and the falling delay 17.2 ns against 19.1 ns. At 50 ps it read 55.4 mV
+* and 19.0 ns.
 .option method=trap reltol=1e-3 trtol=15
 
 * supplies through their bond wires
@@ -25,10 +29,12 @@ xinverter out_b out load 0 sg13g2_inv_1
 cload out 0 50f
 
 .control
-save v(pwm) v(out)
-tran 1n 2.5u
+save v(pwm) v(out) v(xlink.rp) v(xlink.rn) v(xlink.xrx.xcore.rect) v(xlink.xrx.xcore.ref)
+tran 1n 2.5u 0 50p
+let rx = v(xlink.rp) - v(xlink.rn)
+let delta = v(xlink.xrx.xcore.ref) - v(xlink.xrx.xcore.rect)
 set wr_singlescale
 set wr_vecnames
-wrdata link_period.txt v(pwm) v(out)
+wrdata link_period.txt v(pwm) v(out) rx delta
 .endc
 .end

@@ -2,9 +2,12 @@ Model fit: RX rectifier and comparator response
 .include ../../spice/coupler.spice
 .include ../../spice/rx_top.spice
 
-* fit_ghz and fit_drive_v come from the TX fit at the same corner
+* fit_ghz, fit_drive_v, fit_grow and fit_ring come from the TX fit at the
+* same corner
 .param fit_ghz = 2
 .param fit_drive_v = 0.5
+.param fit_grow = 0.3n
+.param fit_ring = 0.5n
 .option method=trap reltol=1e-3
 
 * RX supply through its bond wire
@@ -13,14 +16,17 @@ rdd vdd_s vdd 0.5
 vload load 0 {vdd}
 
 * carrier level, a share of fit_drive_v
-* From rest, one 120 ns burst at the link's level for the rectifier's time
-* constants and the comparator's delays. Then nine rising levels of 60 ns each
-* for the rectifier's gain, which come last because strong levels leave a
-* slow tail on the rectifier output.
-vlevel level 0 pwl(0 0 40n 0 41n 1.0 160n 1.0 161n 0 280n 0 281n 0.15
-+ 340n 0.15 341n 0.3 400n 0.3 401n 0.45 460n 0.45 461n 0.6 520n 0.6 521n 0.8
-+ 580n 0.8 581n 1.0 640n 1.0 641n 1.3 700n 1.3 701n 1.7 760n 1.7 761n 2.2
-+ 820n 2.2)
+* From rest, one 400 ns burst at the link's level, which grows and rings down
+* as the fitted TX does, for the rectifier's time constants and the
+* comparator's delays. Then nine rising levels of 40 ns each for the
+* rectifier's gain, which come last because strong levels leave a slow tail
+* on the rectifier output.
+bburst burst 0 v = time < 41n ? 0 : (time < 441n ? 1 / (1 + 19 * exp(-(time - 41n) / fit_grow))
++ : exp(-(time - 441n) / fit_ring))
+vstairs stairs 0 pwl(0 0 640n 0 641n 0.15 680n 0.15 681n 0.3 720n 0.3 721n 0.45
++ 760n 0.45 761n 0.6 800n 0.6 801n 0.8 840n 0.8 841n 1.0 880n 1.0 881n 1.3
++ 920n 1.3 921n 1.7 960n 1.7 961n 2.2 1000n 2.2)
+blevel level 0 v = v(burst) + v(stairs)
 
 * drive the three TX coils in phase, as the stack does
 bd1p s1p 0 v = fit_drive_v * v(level) * sin(2 * pi * fit_ghz * 1e9 * time) / 2
@@ -44,7 +50,7 @@ cload out 0 50f
 
 .control
 save v(level) v(rp) v(rn) v(xrx.xcore.rect) v(xrx.xcore.ref) v(out)
-tran 10p 820n
+tran 10p 1000n
 let rx = v(rp) - v(rn)
 let delta = v(xrx.xcore.ref) - v(xrx.xcore.rect)
 set wr_singlescale
