@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot plots
 
 link: layout
 	signoff sim $(CONFIG) link --corner tt
@@ -65,3 +65,14 @@ crossed: layout
 	@mkdir -p build
 	signoff sim records/crossed.toml carrier startup bias_loop --corner $(CROSSED) -j 4 --out build/signoff/crossed | tee build/crossed.log
 	signoff sim records/crossed_core.toml core --corner $(CROSSED) -j 4 --out build/signoff/crossed_core | tee -a build/crossed.log
+
+# datasheet plots from named runs, outside CI
+LINK_RUN ?= build/signoff/main_link
+MISMATCH_RUN ?= build/signoff/main_mm40
+MODEL_CSV ?= build/model/duty_records.csv
+
+plots: layout
+	signoff sim records/plots.toml carrier_wave --corner tt --out build/signoff/plots
+	python3 tools/plots.py --wave build/signoff/plots/spec/carrier_wave/tt/carrier_wave.txt \
+	  --link $(LINK_RUN)/spec/values.csv --mismatch $(MISMATCH_RUN)/spec/values.csv \
+	  --model $(MODEL_CSV) --out doc
