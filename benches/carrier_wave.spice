@@ -4,7 +4,7 @@ Carrier waveform bench
 .include ../spice/rx_top.spice
 .include ../spice/link.spice
 
-* same integration as the carrier bench, with its 10 ps step
+* integrate as the carrier bench does, with its 10 ps step
 .option method=trap reltol=1e-3
 
 * supplies through their bond wires
@@ -28,7 +28,9 @@ xinverter out_b out load 0 sg13g2_inv_1
 cload out 0 50f
 
 .control
-save v(pwm) v(xlink.rp) v(xlink.rn)
+save v(pwm) v(xlink.rp) v(xlink.rn) v(xlink.xtx.vtxi)
++ v(xlink.t1p) v(xlink.t1n) v(xlink.t1c) v(xlink.t2p) v(xlink.t2n) v(xlink.t2c)
++ v(xlink.t3p) v(xlink.t3n) v(xlink.t3c)
 tran 10p 150n
 echo "carrier_wave: transient done"
 
@@ -51,5 +53,33 @@ meas tran carrier_min min carrier from=70n to=108n
 let wave_peak_mv = (carrier_max - carrier_min) / 2 * 1e3
 echo "wave_points = $&wave_points"
 echo "wave_peak_mv = $&wave_peak_mv"
+
+* take each stage's drain peak from its own source
+let stage_supply_1 = v(xlink.t1c)
+let stage_supply_2 = v(xlink.t2c) - v(xlink.t1c)
+let stage_supply_3 = v(xlink.xtx.vtxi) - v(xlink.t3c)
+let drain_1 = max(v(xlink.t1p), v(xlink.t1n))
+let drain_2 = max(v(xlink.t2p), v(xlink.t2n)) - v(xlink.t1c)
+let drain_3 = v(xlink.xtx.vtxi) - min(v(xlink.t3p), v(xlink.t3n))
+let drain_peak_v = 99
+let stage = 1
+while stage le 3
+  let supply = 1e6
+  let settled = 99
+  let whole = 99
+  meas tran supply avg stage_supply_{$&stage} from=70n to=108n
+  meas tran settled max drain_{$&stage} from=70n to=108n
+  meas tran whole max drain_{$&stage} from=0 to=150n
+  let ratio = settled / supply
+  echo "drain_ratio_$&stage = $&ratio"
+  if stage eq 1
+    let drain_peak_v = whole
+  end
+  if whole gt drain_peak_v
+    let drain_peak_v = whole
+  end
+  let stage = stage + 1
+end
+echo "drain_peak_v = $&drain_peak_v"
 .endc
 .end

@@ -3,9 +3,9 @@ ascent-bridge datasheet
 
 ascent-bridge is the isolated PWM channel of a GaN gate-driver chip on IHP
 SG13G2. A TX die keys a 2 GHz carrier on while its PWM input is high, the
-carrier crosses the molding compound between two planar coils, and an RX die
-detects it and restores the PWM edges at its output. Every analog block is
-made of the kit's transistors, poly resistors and MIM capacitors.
+carrier crosses the molding compound between planar coils, and an RX die
+detects it and restores the PWM edges at its output. The analog blocks are
+made of the transistors, poly resistors and MIM capacitors of the kit.
 
 Design
 ------
@@ -14,8 +14,8 @@ Design
 
    pwm ─► tx_drive ×3 ─► stage 3 (PMOS)        ─ coil 3 ┐
           tx_timing      stage 2 (NMOS, iso)   ─ coil 2 ├─ k = 0.008 ─► RX coil ─ C_rx ─► rectifier ─► comparator ─► out
-          tx_start ×3    stage 1 (NMOS)        ─ coil 1 ┘  (molding)                      ▲               ▲
-          tx_bias, ballast, Cs between neighbours                                      rx_bias (beta-multiplier)
+          tx_start ×3    stage 1 (NMOS)        ─ coil 1 ┘  (molding)                          ▲             ▲
+          tx_bias, ballast, Cs between neighbours                                          rx_bias (beta-multiplier)
 
 The transmitter is three class-D oscillators stacked between ``vtx`` and
 ``gtx``, so the three stages share one supply current. Stage 1 is an NMOS pair
@@ -24,10 +24,10 @@ to node B, and stage 3 a PMOS pair from the ballasted supply to node A. Each
 pair is cross-coupled through capacitors (C_B), its gates are biased through
 R_B from a hold node, and its drains drive a centre-tapped coil. A capacitor
 Cs between neighbouring stages' drains locks the three oscillators in
-frequency and phase. While PWM is low, a clamp holds every gate at its source
+frequency and phase. While PWM is low, clamps hold the gates at their sources
 and a resistive divider holds nodes A and B at 2/3 and 1/3 of the stack. A
-start circuit (``tx_timing``, ``tx_start`` and ``tx_start_m``) brings every
-gate to its bias and kicks all three tanks at each rising edge, so that the
+start circuit (``tx_timing``, ``tx_start`` and ``tx_start_m``) brings the
+gates to their bias and kicks all three tanks at each rising edge, so that the
 carrier starts within a few nanoseconds.
 
 The coils sit in the package, outside both dies. Each TX coil is 5 nH end to
@@ -188,7 +188,7 @@ below. The typical value is the tt corner.
 
 The TX, the coupler and ``rx_bias`` are simulated from their schematics with
 estimated wire loads, and the RX core from its drawn layout with extracted
-capacitance. The source column says which applies. Every run below simulated
+capacitance. The source column says which applies. The runs below simulated
 the design of commit 46662ff, whose circuits later commits leave unchanged.
 
 .. list-table:: Electrical characteristics
@@ -284,6 +284,14 @@ the design of commit 46662ff, whose circuits later commits leave unchanged.
      - 1.32
      - TX schematic
      - ``carrier``
+   * - Oscillator drain peak from its source, start included
+     - 0.672
+     - 0.739
+     - 0.876
+     - V
+     -
+     - TX schematic
+     - ``carrier_wave``
    * - Carrier start, PWM edge to half amplitude
      - 1.92
      - 2.80
@@ -350,8 +358,11 @@ the design of commit 46662ff, whose circuits later commits leave unchanged.
      - bias schematic, RX extracted
      - ``bias_loop``
 
-The stretch goal of 20 ns on each edge is met on the rising edge at every
-corner and on the falling edge at every corner but ff_cold (21.6 ns). A rerun
+The specification sets the power limit at tt only. The five-corner ``link`` run behind the
+delay plot read 4.64 mW at ss_cold and 7.42 mW at ff_hot.
+
+The stretch goal of 20 ns on each edge is met on the rising edge at all five
+corners and on the falling edge at all but ff_cold (21.6 ns). A rerun
 of the tt ``link`` deck with a 0.1 ns maximum step read 10.56 ns rising and
 19.59 ns falling. The carrier start was rerun with ``make carrier-start`` on
 commit 520f34c, whose TX is the one above. It read 2.79 ns at tt and 4.22 ns
@@ -359,7 +370,7 @@ at ss_hot with a 10 ps step, and 3.15 ns and 4.68 ns at the link's
 integration settings.
 
 The receiver is untrimmed. Over 40 fixed-seed mismatch samples at ss_cold
-(``vdd`` at 1.08 V, -40 C) every 40 mV burst is decoded and no 10 mV burst
+(``vdd`` at 1.08 V, -40 C) all 40 mV bursts are decoded and no 10 mV burst
 makes ``out`` toggle.
 
 .. list-table:: Mismatch at ss_cold, 40 samples, RX extracted (run ``rx_mismatch``)
@@ -405,6 +416,9 @@ DRC with no error and matched its schematic in netgen in
    * - ``rx_mismatch``
      - ``signoff sim signoff/ascent_bridge.toml rx_mismatch --corner ss_cold
        --samples 40 -j 3``
+   * - ``carrier_wave``
+     - ``signoff sim records/plots.toml carrier_wave --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/signoff/sheet_wave``
 
 Model figures
 ~~~~~~~~~~~~~
@@ -472,8 +486,12 @@ Typical curves
 The plots are generated files. ``make plots`` runs the ``carrier_wave``
 bench of ``records/plots.toml`` at tt and then ``tools/plots.py``, which reads
 the runs named below and writes the PNGs into ``doc/``. Each plot names its
-run in a footnote, and the script prints every file it read. You choose the
-runs with ``make plots LINK_RUN=... MISMATCH_RUN=... MODEL_CSV=...``.
+run in a footnote, and the script prints the files it read. You choose the
+runs with ``make plots LINK_RUN=... MISMATCH_RUN=... MODEL_CSV=...``, where
+the first two are run folders and the last is the CSV of the model's duty
+records. If the link run lacks a corner, the script takes the newest run
+beside it that holds all five and prints which. The plots below were made
+from these runs of the design of commit 46662ff.
 
 .. list-table:: Plot sources
    :header-rows: 1
@@ -481,13 +499,16 @@ runs with ``make plots LINK_RUN=... MISMATCH_RUN=... MODEL_CSV=...``.
    * - Plot
      - Run read
    * - ``carrier_burst.png``
-     - ``build/signoff/plots``, the ``carrier_wave`` bench at tt
+     - ``build/signoff/plots``, the ``carrier_wave`` bench at tt as
+       ``make plots`` runs it
    * - ``link_delay.png``
-     - ``build/signoff/sheet_link``, the ``link`` bench at the five corners
-       (``signoff sim signoff/ascent_bridge.toml link --corner
-       tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/signoff/sheet_link``)
+     - ``build/signoff/sheet_link``, made by ``signoff sim
+       signoff/ascent_bridge.toml link --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/signoff/sheet_link``.
+       Its figures agree with the ``link`` run above at all five corners.
    * - ``mismatch_margins.png``
-     - ``build/signoff/main_mm40``, the ``rx_mismatch`` run above
+     - ``build/signoff/main_mm40``, the ``rx_mismatch`` run above (40 samples
+       at ss_cold, on commit 15d0dff)
    * - ``model_duty.png``
      - the model's duty records, not made yet
    * - ``rx_core_layout.png``
@@ -528,32 +549,36 @@ class-D drain peak. A hard class-D drain with a centre-tapped coil peaks near
 pi times its stage supply. *Package-scale galvanically isolated systems for
 data transfer*, section 2.4.1, gives 3.27 times, and an ideal centre-tapped
 coil gives 3.3 times with uncoupled halves and 3.44 times with halves coupled
-at 0.5, as here. With three stages and the ballast, each stage sees
-about 0.34 V at tt and up to 0.38 V at ff in the ``carrier`` run, so a hard
+at 0.5, as here. With three stages and the ballast, each stage sees about
+0.34 V at tt and up to 0.38 V at ff in the ``carrier`` run, so a hard
 class-D peak would reach 1.19 to 1.31 V at ff, close to the 1.32 V limit.
 
 The simulated stages do not run in hard class-D. With these coils (Q of 4,
 halves coupled at 0.5, a stiff centre tap) each pair settles into a
-near-sinusoidal mode, and its drains peak at 2 to 2.4 times the stage supply.
+near-sinusoidal mode, in which each drain swings from just above its source
+to about twice the stage supply. In the ``carrier_wave`` run the settled
+drain peaks are 1.79 to 2.22 times the stage supply over the five corners.
 A simulation forced into class-D at the start fell back to the same mode.
 Each gate is driven through C_B (1.54 pF in the NMOS stages, 6.1 pF in the
 PMOS stage, several times the switch gate) from the opposite drain and
 follows most of its swing about the bias on R_B, so the switches are driven
-by a sine rather than a square wave. The oscillator devices peak at 0.98 V
-or less. The rppd ballast of about 14 ohm (8% of ``vtx``) in the stack feed is
-kept as planned.
+by a sine rather than a square wave. The oscillator drains peak at 0.88 V
+or less from their sources, start included. The stack is still fed through an rppd ballast of about 14 ohm,
+which drops 8% of ``vtx``.
 
 The highest device voltage is instead set by the devices that connect a
-stage node to the logic rails at ``vtx`` and ``gtx``. At every corner but
+stage node to the logic rails at ``vtx`` and ``gtx``. At all corners but
 ss_cold it is the stage 1 window switch of the start circuit, whose n-well
-sits at ``vtx`` while its drain follows a stage 1 gate that swings slightly
-below ``gtx``. Its peak is ``vtx`` plus that dip, 1.264 V at ff_hot, 56 mV
-under the 1.32 V limit, so ``vtx`` must not exceed 1.2 V. The clamps are the
-other such devices. In an earlier cut the stage 1 clamp saw 1.32 V from gate
-to drain at the stop edge, where the ringing tank pulled its gate node about
+sits at ``vtx`` while its drain follows a stage 1 gate that dips slightly
+below ``gtx`` at the edges of a burst. Its peak is ``vtx`` plus that dip, 1.264 V at ff_hot, 56 mV
+under the 1.32 V limit, so ``vtx`` must not exceed 1.2 V. At ss_cold the
+peak is on the input inverter of the stage 3 drive (1.145 V). The clamps meet
+the same stress, because their gates are driven to a rail while PWM is low.
+In an earlier cut the stage 1 clamp saw 1.32 V from gate to drain at the stop
+edge, where the ringing tank pulled its gate node about
 80 mV below ``gtx``. The NMOS clamps were doubled to 32 um, which brought the
-worst gate-drain peak to 1.28 V at ff_hot. At the low end, 1.08 V
-still gives a carrier of 49.3 mV at ss_hot against the 40 mV floor.
+worst gate-drain peak to 1.28 V at ff_hot. At the low end, 1.08 V still
+gives a carrier of 49.3 mV at ss_hot against the 40 mV floor.
 
 Cs value
 ~~~~~~~~
@@ -562,8 +587,8 @@ Cs is a 32 um by 32 um ``cap_cmim`` of 1.54 pF between the p drains and
 between the n drains of neighbouring stages, four in all. It must lock the
 three oscillators to one frequency and phase, because their coil voltages
 only add in the RX coil when they swing together. It also sets the direction
-of the start kick. Cs holds the p drains in phase, so every p drain takes the
-rising kick line and every n drain the falling one, and the three coils start
+of the start kick. Cs holds the p drains in phase, so the p drains take the
+rising kick line and the n drains the falling one, and the three coils start
 the same way.
 
 A sweep in *Package-scale galvanically isolated systems for data transfer*,
@@ -587,9 +612,9 @@ symmetric state starts when integration error lets it. An earlier cut started
 in 11.5 ns at a 10 ps step and in 33 to 105 ns in the ``link`` bench. The
 start circuit sets the start by switch edges instead.
 
-While PWM is low, the clamps hold every gate at its source and the run
+While PWM is low, the clamps hold the gates at their sources and the run
 switches keep R_B off the gates, so no current flows from the hold node into
-the clamps. Each hold node keeps its stage's gate bias on a MIM of 10 pF
+the clamps. Each hold node keeps the gate bias of its stage on a MIM of 10 pF
 (30 pF in the PMOS stage), fed at all times by ``tx_bias`` and set by a
 replica of the switch.
 
@@ -597,17 +622,17 @@ At the rising edge the drives release the clamps, the middle one 0.26 ns
 after the edge at tt. One inverter chain in ``tx_timing``, between ``gtx`` and
 ``vtx``, delays the edge to t0 (0.76 ns at tt) and then to t3 (about
 1.4 ns). Between t0 and t3 the window lines close low-resistance switches in
-``tx_start`` and ``tx_start_m`` that tie every gate to its hold node, and at
+``tx_start`` and ``tx_start_m`` that tie each gate to its hold node, and at
 t0 the charge lines connect R_B and step return capacitors that give back
 the charge the gates draw. Return capacitors of 2.7 pF and 0.9 pF on the same
 line do the same for nodes A and B. Three inverters after t3, when the
 window has ended and the gates are free, the kick lines step 96 fF capacitors
-on every drain, p drains up and n drains down. The window is a NAND of t0 and
-the inverted t3, so the falling edge does not open it.
+on all six drains, p drains up and n drains down. The window is a NAND of t0
+and the inverted t3, so the falling edge does not open it.
 
-The chain's lines drive the switches of all three stages directly, with NMOS
-and PMOS switches together in the outer stages and PMOS only in the middle
-stage, whose hold node sits about 0.93 V up. The stages are released within
+The lines of the chain drive the switches of all three stages directly, with
+NMOS and PMOS switches together in the outer stages and PMOS only in the
+middle stage, whose hold node sits about 0.93 V up. The stages are released within
 28 ps of each other at tt and 209 ps at ss_cold. The carrier reaches half its
 amplitude 2.8 ns after the edge at tt and 7.5 ns at ss_cold, the same for a
 first burst and for a burst after 400 ns off.
@@ -615,7 +640,7 @@ first burst and for a burst after 400 ns off.
 Device choice
 ~~~~~~~~~~~~~
 
-Every transistor is an ``sg13_lv_nmos`` or ``sg13_lv_pmos``, and the
+The transistors are all ``sg13_lv_nmos`` or ``sg13_lv_pmos``, and the
 specification holds every TX device to 1.32 V. The stack gives each oscillator
 pair about a third of ``vtx``. The switches are 0.13 um long, 192 um wide in
 the NMOS stages and 518 um in the PMOS stage, 2.7 times wider for the same
@@ -625,14 +650,13 @@ Stage 2 sits between node B and node A, so its NMOS pair and its clamps have
 their source and body at node B. They are placed in an isolated p-well
 (``isolbox``), whose n-well ring is tied to ``vtx``. Its 120 um square is an
 estimate, because the TX is not drawn yet. Stage 3 is a PMOS pair with its
-source and n-well at the ballasted supply, so it needs no isolated well. It
-takes the inverted PWM, and its clamp lines are crossed so that its n side is
-released first and it starts in phase with the NMOS stages.
+source and n-well at the ballasted supply, so it needs no isolated well. Its
+drive takes the PWM in the opposite polarity to the NMOS stages, because its
+PMOS clamps hold with their gates low.
 
 Apart from wire estimates, the resistors on the dies are the kit's ``rppd``
-poly resistor. These include the ballast,
-R_B (2 squares, about 520 ohm), the stack divider (about 380 ohm a leg) and
-the RX loads and bias. Capacitors are ``cap_cmim``. These include Cp, C_B, Cs,
+poly resistor. These include the ballast, R_B (2 squares, about 520 ohm), the
+stack divider (about 380 ohm a leg) and the RX loads and bias. Capacitors are ``cap_cmim``. These include Cp, C_B, Cs,
 the hold, return and kick capacitors, the decoupling, C_rx and the RX
 coupling capacitors. The rectifier pairs are 256 um² a device (192u/1.33u)
 to keep their random offset small against the threshold.
@@ -642,7 +666,7 @@ Limitations
 
 * At ss_hot the receiver has no margin for mismatch. In the recorded 40-sample
   run (``make mismatch-hot``, on the schematic core) 2 samples fail, one
-  missing every 40 mV burst and one toggling at 10 mV. The specification
+  missing all three 40 mV bursts and one toggling at 10 mV. The specification
   holds mismatch at ss_cold only (``doc/mismatch.rst``).
 * The falling-edge delay at ff_cold (21.6 ns) misses the 20 ns stretch goal.
 * The start is slowest at ss_cold (7.5 ns), where the stages are released

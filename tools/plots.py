@@ -26,7 +26,7 @@ def say(text):
 
 
 def run_name(values_path):
-    # the run folder is the parent of spec/
+    # take the run folder, the parent of spec/
     spec = os.path.dirname(os.path.abspath(values_path))
     return os.path.basename(os.path.dirname(spec))
 
@@ -90,7 +90,7 @@ def choose_link_values(path):
     return max(candidates)[1]
 
 
-# carrier start and stop at tt
+# plot the carrier's start and stop at tt
 def plot_wave(path, out_dir):
     say("reading waveform %s" % path)
     data = np.loadtxt(path, skiprows=1)
@@ -143,7 +143,7 @@ def plot_wave(path, out_dir):
     save(figure, out_dir, "carrier_burst.png")
 
 
-# edge delay over the corners
+# plot the edge delay over the corners
 def plot_delay(path, out_dir):
     chosen = choose_link_values(path)
     if chosen is None:
@@ -167,7 +167,7 @@ def plot_delay(path, out_dir):
     axes.set_xticks(places)
     axes.set_xticklabels(CORNERS, fontsize=8)
     axes.set_ylabel("PWM edge to RX output edge (ns)", fontsize=8)
-    axes.set_ylim(0, 45)
+    axes.set_ylim(0, 52)
     axes.tick_params(labelsize=7)
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right", ncol=2)
@@ -176,7 +176,7 @@ def plot_delay(path, out_dir):
     save(figure, out_dir, "link_delay.png")
 
 
-# duty error against duty from the model
+# plot the duty error against duty from the model
 def plot_duty(path, out_dir):
     if not os.path.isfile(path):
         say("no model records at %s, skipping model_duty.png" % path)
@@ -215,7 +215,7 @@ def plot_duty(path, out_dir):
     save(figure, out_dir, "model_duty.png")
 
 
-# mismatch margins per sample
+# read and plot the mismatch margins per sample
 def read_margins(values_path):
     run_dir = os.path.dirname(values_path)
     samples = sorted({row["where"] for row in read_values(values_path) if "sample" in row["where"]},
