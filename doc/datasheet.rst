@@ -38,7 +38,7 @@ model for ngspice.
 
 The RX coil is resonated at the carrier by C_rx. The rectifier is a signal
 pair, whose gates are AC-coupled to the coil ends, and a replica pair on the
-same tail, whose gates are split by plus and minus 8.5 mV about the same bias.
+same tail, whose gates sit about 8.5 mV above and below the same bias.
 Both pairs run in weak inversion, so the replica split sets a threshold that
 is a carrier amplitude at every temperature, placed between the 10 mV and
 40 mV responses. A carrier above it makes the signal pair draw more than the
