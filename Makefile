@@ -52,10 +52,15 @@ build/model/link_model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
-# records on the link model from one parameter file, kept out of make test
+# records on the link model from each corner's fitted parameters, kept out of make test
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-records: build/model/link_model_tb.vvp
-	@if [ -z "$(PARAMS)" ]; then echo "usage: make model-records PARAMS=path/to/params"; exit 1; fi
-	$(PYTHON_EXE) tools/model_records.py --params $(PARAMS) --vvp $< --out doc/model_records.rst
+	@if [ -z "$(MODEL_RUN)" ]; then echo "usage: make model-records MODEL_RUN=build/signoff/NAME (a run of the model bench)"; exit 1; fi
+	@for corner in $(CORNERS); do \
+	  echo "model-records: $$corner"; \
+	  $(PYTHON_EXE) tools/model_records.py --params $(MODEL_RUN)/spec/model/$$corner/model_params.txt --vvp $< \
+	    --out doc/model_records_$$corner.rst --csv build/model/duty_records_$$corner.csv || exit 1; \
+	done
 
 # the drawn RX core and its picture; sign-off reads the GDS
 layout:
@@ -92,7 +97,7 @@ crossed: layout
 # datasheet plots from named runs, outside CI
 LINK_RUN ?= build/signoff/main_link
 MISMATCH_RUN ?= build/signoff/main_mm40
-MODEL_CSV ?= build/model/duty_records.csv
+MODEL_CSV ?= build/model/duty_records_tt.csv
 
 plots: layout
 	signoff sim records/plots.toml carrier_wave --corner tt --out build/signoff/plots
