@@ -2,7 +2,8 @@
 """Measurement cases
 
 Writes tests/cases/link_measure_*.spice, rx_mismatch_count_*.spice,
-startup_measure_*.spice and bias_loop_measure_*.spice: known waveforms
+startup_measure_*.spice, bias_loop_measure_*.spice and
+comparator_dc_measure_*.spice: known waveforms
 for the control scripts in benches/ that read them, each with the figures it
 must print.
 """
@@ -355,3 +356,78 @@ write_loop("never_started", "a loop whose supply draws 1 uA", [
 write_loop("missing_sweep", "no loop vector", [
     "loop_gain_db = 100 +- 0",
 ], ["rtop drive sense 1k", "rbottom sense 0 1k"], loop="")
+
+
+# comparator threshold cases
+def write_comparator(name, about, expectations, first, second, circuit=("vd d 0 0",),
+                     half_line="set half_v = 0.6"):
+    """Write one case for benches/comparator_dc_measure.ctl.
+
+    first and second are (sweep, out, delta) triples: the dc sweep of vd, and the
+    out and delta vectors that the case names after it, or None to leave them out.
+    """
+    body = list(circuit) + ["", ".control", half_line]
+    plots = []
+    for index, (label, sweep) in enumerate((("first", first), ("second", second))):
+        command, out, delta = sweep
+        body.append(command)
+        if delta is not None:
+            body.append(f"let {label}_delta = {delta}")
+        if out is not None:
+            body.append(f"let {label}_out = {out}")
+        if index == 0:
+            body.append("set first_plot = $curplot")
+    for vector in ("delta", "out"):
+        if (first[2] if vector == "delta" else first[1]) is not None:
+            body.append(f"let first_{vector} = {{$first_plot}}.first_{vector}")
+    body += ["source $ROOT/benches/comparator_dc_measure.ctl", ".endc", ".end"]
+    write_case(f"comparator_dc_measure_{name}", f"Comparator threshold case: {about}", expectations, body)
+
+
+RISE = "dc vd -10m 10m 10u"
+FALL = "dc vd 10m -10m -10u"
+# out steps between grid points, so the read trip is the interval's midpoint
+UP = (RISE, "1.2 * (v(d) gt 1.235m)", "v(d)")
+DOWN = (FALL, "1.2 * (v(d) gt -0.785m)", "v(d)")
+FAILED = ["cmp_up_mv >= 1000", "cmp_dn_mv >= 1000", "cmp_hysteresis_mv >= 1000", "cmp_offset_mv >= 1000"]
+
+write_comparator("up_first", "up at 1.235 mV and down at -0.785 mV, the rising sweep first", [
+    "cmp_up_mv = 1.235 +- 0.001", "cmp_dn_mv = -0.785 +- 0.001",
+    "cmp_hysteresis_mv = 2.02 +- 0.002", "cmp_offset_mv = 0.225 +- 0.001",
+], UP, DOWN)
+
+write_comparator("down_first", "the same trips, the falling sweep first", [
+    "cmp_up_mv = 1.235 +- 0.001", "cmp_dn_mv = -0.785 +- 0.001",
+    "cmp_hysteresis_mv = 2.02 +- 0.002", "cmp_offset_mv = 0.225 +- 0.001",
+], DOWN, UP)
+
+write_comparator("rising_source_falling_delta",
+                 "delta falls while the source rises, as in the bench, up at 0.405 mV and down at -2.595 mV", [
+    "cmp_up_mv = 0.405 +- 0.001", "cmp_dn_mv = -2.595 +- 0.001",
+    "cmp_hysteresis_mv = 3 +- 0.002", "cmp_offset_mv = -1.095 +- 0.001",
+], ("dc vd 10m -10m -10u", "1.2 * (-v(d) gt 0.405m)", "-v(d)"),
+   ("dc vd -10m 10m 10u", "1.2 * (-v(d) gt -2.595m)", "-v(d)"))
+
+# a gain-limited output crosses half vdd at 0.25 mV in both directions
+write_comparator("no_hysteresis", "out ramps through half vdd at 0.25 mV in both sweeps", [
+    "cmp_up_mv = 0.25 +- 0.0001", "cmp_dn_mv = 0.25 +- 0.0001",
+    "cmp_hysteresis_mv = 0 +- 0.0001", "cmp_offset_mv = 0.25 +- 0.0001",
+], (RISE, "v(out)", "v(d)"), (FALL, "v(out)", "v(d)"),
+   circuit=("vd d 0 0", "bout out 0 v = min(max(0.6 + 12000 * (v(d) - 0.25m), 0), 1.2)"))
+
+write_comparator("never_switches", "out stays low in both sweeps", FAILED,
+                 (RISE, "0 * v(d)", "v(d)"), (FALL, "0 * v(d)", "v(d)"))
+
+write_comparator("inverted", "out goes low while delta rises", FAILED,
+                 (RISE, "1.2 * (v(d) lt 1.235m)", "v(d)"), (FALL, "1.2 * (v(d) lt -0.785m)", "v(d)"))
+
+write_comparator("both_rising", "both sweeps run upwards", FAILED, UP, UP)
+
+write_comparator("chatter", "out crosses three times on the rising sweep", FAILED,
+                 (RISE, "1.2 * ((v(d) gt 1.235m) - (v(d) gt 3.005m) + (v(d) gt 4.005m))", "v(d)"), DOWN)
+
+write_comparator("missing_vector", "the second sweep has no out vector", FAILED,
+                 UP, (FALL, None, "v(d)"))
+
+write_comparator("missing_threshold", "the output threshold is not set", FAILED,
+                 UP, DOWN, half_line="unset half_v")
