@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot
+.PHONY: link test coupler-test measure-test layout signoff pending crossed carrier-start mismatch-100 mismatch-hot \
+	kp-sweep comparator-thresholds
 
 link: layout
 	signoff sim $(CONFIG) link --corner tt
@@ -65,3 +66,16 @@ crossed: layout
 	@mkdir -p build
 	signoff sim records/crossed.toml carrier startup bias_loop --corner $(CROSSED) -j 4 --out build/signoff/crossed | tee build/crossed.log
 	signoff sim records/crossed_core.toml core --corner $(CROSSED) -j 4 --out build/signoff/crossed_core | tee -a build/crossed.log
+
+# sweep the coupling between neighbouring TX coils; the outer pair stays at its design value
+KP_VALUES := -0.03,-0.02,-0.01,0,0.01,0.02,0.03
+
+kp-sweep: layout
+	@mkdir -p build
+	signoff sim $(CONFIG) carrier --corner ff_hot,ss_hot --at coil_kp=$(KP_VALUES) -j 2 --out build/signoff/kp_sweep | tee build/kp_sweep.log
+
+# comparator thresholds at ss_cold, nominal and over 40 mismatch samples
+comparator-thresholds:
+	@mkdir -p build
+	signoff sim records/comparator.toml comparator_dc --corner ss_cold --out build/signoff/comparator_nominal | tee build/comparator_thresholds.log
+	signoff sim records/comparator.toml comparator_dc --corner ss_cold --samples 40 -j 2 --out build/signoff/comparator_samples | tee -a build/comparator_thresholds.log

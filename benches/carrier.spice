@@ -13,6 +13,9 @@ Carrier bench
 .param link_steps = 0
 .csparam link_steps = {link_steps}
 
+* print the neighbouring TX coils' coupling, which a record run may override
+.csparam coil_kp = {coil_kp}
+
 * supplies through their bond wires
 vtx_src vtx_s 0 {vtx}
 rtx vtx_s vtx 0.5
@@ -96,6 +99,7 @@ let comp_b = v(xlink.xtx.comp_b)
 let kick = v(xlink.xtx.kick)
 let kick_b = v(xlink.xtx.kick_b)
 
+echo "coil_kp = $&coil_kp"
 source $ROOT/benches/carrier_measure.ctl
 .endc
 .end

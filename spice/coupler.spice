@@ -10,7 +10,8 @@
 .param coil_rp = 341.1
 .param coil_k_halves = 0.5
 .param coil_k_rx = {0.75 * 0.008}
-.param coil_kp_near = {0.75 * -0.02}
+.param coil_kp = -0.02
+.param coil_kp_near = {0.75 * coil_kp}
 .param coil_kp_far = {0.75 * -0.005}
 
 .subckt coupler t1p t1n t1c t2p t2n t2c t3p t3n t3c rp rn rc
