@@ -36,8 +36,9 @@ covers it, as a command you can run from the project root. Commands marked
      - A fixed rppd ballast drop in the stack feed, realistic winding
        resistance in the coil model, and no stronger switches.
      - ``signoff sim signoff/ascent_bridge.toml carrier --corner ff_cold``
-       and ``--corner ff_hot`` (``vds_peak_v`` over the whole burst). The kp
-       sweep from -0.03 to +0.03 is not built yet.
+       and ``--corner ff_hot`` (``vds_peak_v`` over the whole burst), and
+       ``make kp-sweep``, which records ``carrier`` at ff_hot and ss_hot for
+       kp from -0.03 to +0.03 (``doc/kp_sweep.rst``).
    * - R3
      - With Cs of 1 to 1.5 pF the two upper stages run 18 to 24% slow, and
        stage 1 takes about 8% more than its third of the stack.
@@ -66,8 +67,10 @@ covers it, as a command you can run from the project root. Commands marked
        3.5 sigma.
      - ``signoff run signoff/ascent_bridge.toml`` runs ``rx_mismatch`` on 40
        samples at ss_cold and prints the margins in mV; ``make mismatch-100``
-       records 100 samples (``doc/mismatch.rst``). The DC sweep of the
-       comparator thresholds is not built yet.
+       records 100 samples (``doc/mismatch.rst``). ``make
+       comparator-thresholds`` records the comparator's two thresholds by
+       a DC sweep at ss_cold, nominal and over 40 samples
+       (``doc/comparator_thresholds.rst``).
    * - R6
      - A fixed-fraction threshold of 7.5% misses a 40 mV carrier at 125 C,
        where the response falls to 5.1%.
