@@ -167,7 +167,12 @@ leaves 40 mV to the 1.32 V limit against 56 mV at the design value. At
 ss_hot it stays between 1.129 and 1.134 V.
 
 The start barely moves, except at ff_hot and kp = +0.03, where it reads
-0.19 ns earlier than its neighbours. That is close to half a carrier
-period, so the half-amplitude level is reached one half cycle earlier
-there. The stop moves by up to 0.2 ns in steps of about a carrier half
-period for the same reason.
+0.19 ns earlier than its neighbours. There one half cycle of the growing
+carrier peaks at 31.5 mV, just above half of the settled 62.3 mV, so the
+start is counted from that half cycle and not from the next. The deck of
+that run was rerun in ngspice with a 5 ps step in place of 10 ps. It read
+a start of 2.006 ns on both bursts, a carrier of 62.3 mV at 1.986 GHz, and
+a peak device voltage of 1.275 V, so the early start is not an effect of
+the step. The stop moves by up to 0.2 ns, because it is counted to the
+last carrier peak above a tenth of the amplitude, which comes a half
+period apart.
