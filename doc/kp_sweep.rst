@@ -158,7 +158,7 @@ The carrier frequency falls by about 13 MHz for each step of +0.01, from
 2.060 to 1.984 GHz at ff_hot and from 1.984 to 1.907 GHz at ss_hot, because
 a more positive coupling adds to each coil's inductance while all three
 stages swing in phase. The lowest frequency stays 107 MHz above the limit.
-The carrier amplitude changes by less than 3% over the sweep. The smallest,
+The carrier amplitude changes by at most 3.5% over the sweep. The smallest,
 48.6 mV at ss_hot and kp = -0.03, leaves 8.6 mV above the limit.
 
 The drain peak does not follow kp in a simple way. At ff_hot it lies
@@ -174,5 +174,5 @@ that run was rerun in ngspice with a 5 ps step in place of 10 ps. It read
 a start of 2.006 ns on both bursts, a carrier of 62.3 mV at 1.986 GHz, and
 a peak device voltage of 1.275 V, so the early start is not an effect of
 the step. The stop moves by up to 0.2 ns, because it is counted to the
-last carrier peak above a tenth of the amplitude, which comes a half
-period apart.
+last carrier peak above a tenth of the amplitude, and those peaks come
+half a period apart.
