@@ -161,18 +161,18 @@ stages swing in phase. The lowest frequency stays 107 MHz above the limit.
 The carrier amplitude changes by at most 3.5% over the sweep. The smallest,
 48.6 mV at ss_hot and kp = -0.03, leaves 8.6 mV above the limit.
 
-The drain peak does not follow kp in a simple way. At ff_hot it lies
+The peak device voltage does not follow kp in a simple way. At ff_hot it lies
 between 1.256 and 1.280 V, with the highest value at kp = +0.03, which
 leaves 40 mV to the 1.32 V limit against 56 mV at the design value. At
 ss_hot it stays between 1.129 and 1.134 V.
 
 The start barely moves, except at ff_hot and kp = +0.03, where it reads
-0.19 ns earlier than its neighbours. There one half cycle of the growing
-carrier peaks at 31.5 mV, just above half of the settled 62.3 mV, so the
-start is counted from that half cycle and not from the next. The deck of
-that run was rerun in ngspice with a 5 ps step in place of 10 ps. It read
-a start of 2.006 ns on both bursts, a carrier of 62.3 mV at 1.986 GHz, and
-a peak device voltage of 1.275 V, so the early start is not an effect of
-the step. The stop moves by up to 0.2 ns, because it is counted to the
+0.19 ns earlier than its neighbours. The deck of that run was rerun in
+ngspice with a 5 ps step in place of 10 ps. It read a start of 2.006 ns on
+both bursts, a carrier of 62.3 mV at 1.986 GHz, and a peak device voltage
+of 1.275 V, so the early start is not an effect of the step. In its
+waveform one half cycle of the growing carrier peaks at 31.5 mV, just above
+half of the settled 62.3 mV, so the start is counted from that half cycle
+and not from the next. The stop moves by up to 0.2 ns, because it is counted to the
 last carrier peak above a tenth of the amplitude, and those peaks come
 half a period apart.
