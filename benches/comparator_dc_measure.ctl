@@ -66,6 +66,14 @@ let cmp_dn_mv = 1000
 let cmp_hysteresis_mv = 1000
 let cmp_offset_mv = 1000
 if (up_found eq 1) and (down_found eq 1)
+  * Trips within a hundredth of a step were read between the same two
+  * points, so both take their mean. Otherwise rounding prints a negative
+  * hysteresis of 1e-10 mV where the comparator has none.
+  let step = abs(first_delta[1] - first_delta[0])
+  if abs(up_trip - down_trip) lt 0.01 * step
+    let up_trip = (up_trip + down_trip) / 2
+    let down_trip = up_trip
+  end
   let cmp_up_mv = 1000 * up_trip
   let cmp_dn_mv = 1000 * down_trip
   let cmp_hysteresis_mv = cmp_up_mv - cmp_dn_mv

@@ -411,7 +411,7 @@ write_comparator("rising_source_falling_delta",
 # a gain-limited output crosses half vdd at 0.25 mV in both directions
 write_comparator("no_hysteresis", "out ramps through half vdd at 0.25 mV in both sweeps", [
     "cmp_up_mv = 0.25 +- 0.0001", "cmp_dn_mv = 0.25 +- 0.0001",
-    "cmp_hysteresis_mv = 0 +- 0.0001", "cmp_offset_mv = 0.25 +- 0.0001",
+    "cmp_hysteresis_mv = 0 +- 0", "cmp_offset_mv = 0.25 +- 0.0001",
 ], (RISE, "v(out)", "v(d)"), (FALL, "v(out)", "v(d)"),
    circuit=("vd d 0 0", "bout out 0 v = min(max(0.6 + 12000 * (v(d) - 0.25m), 0), 1.2)"))
 
