@@ -25,7 +25,8 @@ The source is swept with ``.dc`` over 30 mV either side of the idle point
 in 5 uV steps, once so that delta rises and once so that it falls.
 ``benches/comparator_dc_measure.ctl`` reads each threshold where the output
 crosses half of ``vdd``, with linear interpolation between the two points
-on either side.
+on either side. The sweep cannot resolve hysteresis below its step, so two
+thresholds read between the same two points are both given as their mean.
 
 The bench takes the rectifier and comparator from their schematics,
 although the other receiver benches simulate the drawn core. The core is extracted
@@ -72,7 +73,10 @@ You can repeat the record with::
 
 which runs ``signoff sim records/comparator.toml comparator_dc --corner
 ss_cold``, then the same with ``--samples 40 -j 2``. The two tables come
-from that target run on commit b16989b.
+from that target run on commit b16989b. There the two thresholds differed
+by less than 1e-6 mV in every run, which is rounding. From commit b2468ec
+on they are merged as described above, and a nominal run on that commit
+read the same thresholds at ss_cold with a hysteresis of exactly 0.
 
 .. list-table:: ss_cold, nominal (``signoff sim records/comparator.toml comparator_dc --corner ss_cold``)
    :header-rows: 1
