@@ -71,11 +71,13 @@ crossed: layout
 KP_VALUES := -0.03,-0.02,-0.01,0,0.01,0.02,0.03
 
 kp-sweep: layout
+	@echo "kp-sweep: carrier at ff_hot and ss_hot for seven values of coil_kp (about an hour on two cores)"
 	@mkdir -p build
 	signoff sim $(CONFIG) carrier --corner ff_hot,ss_hot --at coil_kp=$(KP_VALUES) -j 2 --out build/signoff/kp_sweep | tee build/kp_sweep.log
 
 # comparator thresholds at ss_cold, nominal and over 40 mismatch samples
 comparator-thresholds:
+	@echo "comparator-thresholds: comparator_dc at ss_cold, nominal and 40 samples (about 15 minutes on two cores)"
 	@mkdir -p build
 	signoff sim records/comparator.toml comparator_dc --corner ss_cold --out build/signoff/comparator_nominal | tee build/comparator_thresholds.log
 	signoff sim records/comparator.toml comparator_dc --corner ss_cold --samples 40 -j 2 --out build/signoff/comparator_samples | tee -a build/comparator_thresholds.log
