@@ -6,7 +6,8 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 MODEL_SOURCES := $(wildcard model/*.sv)
 
-.PHONY: link model test coupler-test measure-test fit-test model-test model-records layout signoff pending crossed carrier-start mismatch-100 mismatch-hot plots
+.PHONY: link model test coupler-test measure-test fit-test model-test model-records layout signoff pending crossed \
+	carrier-start mismatch-100 mismatch-hot plots kp-sweep comparator-thresholds
 
 link: layout
 	@echo "link: simulating the whole link at tt (about 23 minutes on one core, silent until it ends)"
@@ -104,3 +105,18 @@ plots: layout
 	python3 tools/plots.py --wave build/signoff/plots/spec/carrier_wave/tt/carrier_wave.txt \
 	  --link $(LINK_RUN)/spec/values.csv --mismatch $(MISMATCH_RUN)/spec/values.csv \
 	  --model $(MODEL_CSV) --out doc
+
+# sweep the coupling between neighbouring TX coils; the outer pair stays at its design value
+KP_VALUES := -0.03,-0.02,-0.01,0,0.01,0.02,0.03
+
+kp-sweep: layout
+	@echo "kp-sweep: carrier at ff_hot and ss_hot for seven values of coil_kp (about an hour on two cores)"
+	@mkdir -p build
+	signoff sim $(CONFIG) carrier --corner ff_hot,ss_hot --at coil_kp=$(KP_VALUES) -j 2 --out build/signoff/kp_sweep | tee build/kp_sweep.log
+
+# comparator thresholds at ss_cold, nominal and over 40 mismatch samples
+comparator-thresholds:
+	@echo "comparator-thresholds: comparator_dc at ss_cold, nominal and 40 samples (about 15 minutes on two cores)"
+	@mkdir -p build
+	signoff sim records/comparator.toml comparator_dc --corner ss_cold --out build/signoff/comparator_nominal | tee build/comparator_thresholds.log
+	signoff sim records/comparator.toml comparator_dc --corner ss_cold --samples 40 -j 2 --out build/signoff/comparator_samples | tee -a build/comparator_thresholds.log
