@@ -338,3 +338,81 @@ The first extraction doubled the receiver's delay
 Only the first diode stripe of the rectifier bias row was wired
    The new 4u/4u mirror units hold six diode units, and LVS failed on the
    row. A bus now serves every drain stripe.
+
+Model
+-----
+
+The development runs below are ``signoff sim signoff/ascent_bridge.toml
+model`` on the commits named, each with the comparator deck of that time.
+
+A free rectifier offset made the gain fit ambiguous
+   Fitted with an offset, the tt levels from 0 to 124 mV at the rectifier
+   input were matched as well by a balance of 61 mV and an offset of 29 mV
+   as by a balance of 24.5 mV and none, so the printed balance meant nothing
+   (commit 0ff996a). Without mismatch the loads match, so the offset is held
+   at zero. The balance then comes out at 23 to 25 mV at every corner, close
+   to the 2 sqrt(2) dV that the replica split sets.
+
+One rectifier pole missed the slow tail
+   After a burst the rectifier output falls within about 10 ns to a few mV
+   above its rest level and then creeps the rest of the way over about
+   100 ns. At tt it still sat 5.7 mV above rest 75 ns after a 124 mV level.
+   One pole fitted over such steps came out at 8 ns and put the falling
+   edge late. The model's rectifier now has a second, slow pole in parallel,
+   and the two are fitted together over a 400 ns burst from rest at the
+   link's level. The gain levels come after that burst, because strong
+   levels leave the longest tail.
+
+The comparator delays depend on how the rectifier output moves
+   Timed from the circuit's own threshold crossing in the RX fit, the
+   comparator delays left the model's edges up to 0.6 ns off the fit's own
+   output edges, because the two poles miss the first nanoseconds of the
+   rise. The delays are now timed from the fitted curve's crossing, and the
+   RX fit's burst grows and rings down as the fitted TX does, not as a step.
+
+The link bench's steps under-resolve the carrier at the cold corners
+   With no maximum step, ngspice takes about six steps a carrier period in
+   ``link``. At ss_cold the carrier at the rectifier then read 43.9 mV
+   against 56.1 mV with a 25 ps maximum step, and one 50% period's delays
+   read 18.18 and 17.22 ns against 17.67 and 19.08 ns (runs of
+   ``model/fit/link_period.spice`` at ss_cold on commit 0ff996a). The earlier
+   check of the tt link at a 0.1 ns maximum step did not constrain the step,
+   because the integrator was already taking steps of about 0.09 ns. The
+   model bench's transistor period now runs at a 50 ps maximum step. The
+   ``link`` bench keeps its own steps, because its tt run already takes
+   23 minutes against a 45-minute guard, so its delays at the cold corners
+   are off by up to 1.9 ns, far inside the 40 ns and 3-point limits.
+   ``signoff/pending`` lists this as ``link_step_cold``.
+
+The model's fall is late at the cold corners
+   At ff_cold the model's falling edge comes about 2 ns after the
+   transistor period's. After the 1 us burst of the link, the rectifier
+   output falls to about 0.75 mV below where it falls after the fit's 400 ns
+   burst, and near the threshold it moves at only about 0.4 mV/ns. A fit
+   burst as long as the link's would cost about 3 minutes a corner. The
+   difference stays under the 3 ns of ``model_agreement``.
+
+The comparator has no DC hysteresis
+   The DC sweep up and down finds the same threshold in both directions at
+   every locked corner, and a slow transient ramp at tt differs only by the
+   comparator's delay on the ramp (``doc/comparator_thresholds.rst``). The
+   cross-coupled loads, 12% wider than the diodes, do not make the stage
+   bistable, and the source comment that gave 0.24 to 0.32 mV of hysteresis
+   was wrong. The model takes the two equal thresholds from the sweep, and
+   its comparator accepts them. Widening the cross-coupled loads would
+   change the drawn core and every receiver figure, so it is left open in
+   ``signoff/pending`` (``comparator_offset``).
+
+Most circuit slips were not caught by any row
+   The second planted fault had to move a fitted figure and fail a row.
+   Each slip below was applied to a copy of commit 2d1085f and run in
+   ``carrier`` at one corner. A kick line or one Cs plate left on no other
+   net stopped ngspice at the operating point, and a crash is no catch. All
+   six kicks on the rising line made the start 9.2 ns at tt and 19.6 ns at
+   ss_cold, against 2.8 and 7.5 ns, but the delay stays under 40 ns. Without
+   the Cs pair between stages 2 and 3, or with the stage 1 to 2 pair at a
+   tenth, the carrier at ss_hot read 48.6 and 48.5 mV against 49.3 mV, and a
+   ballast ten times wider raised the drain peak at ff_hot only to 1.273 V.
+   The RX tank load written a decade low dropped the carrier at ss_hot to
+   29.6 mV, so that slip is the planted fault
+   (``tests/faults/rx_tune_decade.patch``), caught by ``carrier_amplitude``.

@@ -49,10 +49,12 @@ xmh1 side_a pre_b tail grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.
 xmh2 side_b pre_a tail grx sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Diode and cross-coupled loads
-* Cross-coupled units 12% wider than the diodes, 0.24 to 0.32 mV of
-* hysteresis at the comparator input. Wider cross-coupled units give a fast
-* latch but over 5 mV of hysteresis at 125 C, where the preamplifier gain is
-* lowest. Short L keeps the latch nodes light.
+* Cross-coupled units 12% wider than the diodes. The DC sweep of
+* benches/comparator_dc.spice finds no hysteresis above its 5 uV step at any
+* locked corner, so the stage adds positive feedback and gain without
+* latching. Wider cross-coupled units give a fast latch but over 5 mV of
+* hysteresis at 125 C, where the preamplifier gain is lowest. Short L keeps
+* the latch nodes light.
 xmla side_a side_a vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmlb side_b side_b vdd vdd sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmxa side_a side_b vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
