@@ -220,7 +220,7 @@ def main():
         "duty error is the change in high time as a share of the period, in",
         "percentage points. The specification's limits are 40 ns of delay on each",
         "edge and 3 points of duty error. You can repeat the records on another",
-        "parameter file with ``make model-records PARAMS=FILE``.",
+        "run of the model bench with ``make model-records MODEL_RUN=FOLDER``.",
         "",
         "Parameters",
         "----------",
