@@ -362,9 +362,12 @@ The specification sets the power limit at tt only. The five-corner ``link`` run 
 delay plot read 4.64 mW at ss_cold and 7.42 mW at ff_hot.
 
 The stretch goal of 20 ns on each edge is met on the rising edge at all five
-corners and on the falling edge at all but ff_cold (21.6 ns). A rerun
-of the tt ``link`` deck with a 0.1 ns maximum step read 10.56 ns rising and
-19.59 ns falling. The carrier start was rerun with ``make carrier-start`` on
+corners and on the falling edge at all but ff_cold (21.6 ns). The ``link``
+bench takes about six steps a carrier period, which under-resolves the
+carrier at the cold corners (43.9 mV at ss_cold against 56.1 mV at a 25 ps
+step), so its delays there are off by up to 1.9 ns. The one-period delays of
+the model figures below come from a 50 ps step and are the better figures at
+those corners. The carrier start was rerun with ``make carrier-start`` on
 commit 520f34c, whose TX is the one above. It read 2.79 ns at tt and 4.22 ns
 at ss_hot with a 10 ps step, and 3.15 ns and 4.68 ns at the link's
 integration settings.
@@ -416,6 +419,10 @@ DRC with no error and matched its schematic in netgen in
    * - ``rx_mismatch``
      - ``signoff sim signoff/ascent_bridge.toml rx_mismatch --corner ss_cold
        --samples 40 -j 3``
+   * - ``model_final``
+     - ``signoff sim signoff/ascent_bridge.toml model --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/signoff/model_final``
+       on commit 64ee65f
    * - ``carrier_wave``
      - ``signoff sim records/plots.toml carrier_wave --corner
        tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/signoff/sheet_wave``
@@ -423,12 +430,17 @@ DRC with no error and matched its schematic in netgen in
 Model figures
 ~~~~~~~~~~~~~
 
-The figures below come from the real-number model, which is not built yet.
-The table is to be filled from the model run, and its cells are empty until
-then.
+The figures below come from the real-number model in ``model/``, whose
+parameters the ``model`` bench fits at each corner from block simulations.
+The parameters are from the run ``build/signoff/model_final`` (commit
+64ee65f), and the records from ``make model-records
+MODEL_RUN=build/signoff/model_final`` (``doc/model_records_CORNER.rst``).
+The transistor period is one 50% period of the whole link at a 50 ps
+maximum step, TX schematic and RX extracted.
 
-.. list-table:: Model figures (to be filled from the model run)
+.. list-table:: Model figures
    :header-rows: 1
+   :widths: 34 8 8 8 8 14 20
 
    * - Parameter
      - Min
@@ -437,48 +449,67 @@ then.
      - Unit
      - Source
      - Run
-   * - Edge delay, rising
-     -
-     -
-     -
+   * - Edge delay, rising, 30 to 80% duty
+     - 6.99
+     - 9.78
+     - 16.39
      - ns
      - model
-     -
-   * - Edge delay, falling
-     -
-     -
-     -
+     - ``model_final``
+   * - Edge delay, falling, 30 to 80% duty
+     - 19.24
+     - 19.77
+     - 23.29
      - ns
      - model
-     -
+     - ``model_final``
+   * - Edge delay of one 50% period, rising
+     - 7.27
+     - 10.23
+     - 17.90
+     - ns
+     - TX schematic, RX extracted, 50 ps step
+     - ``model_final``
+   * - Edge delay of one 50% period, falling
+     - 18.97
+     - 19.62
+     - 21.20
+     - ns
+     - TX schematic, RX extracted, 50 ps step
+     - ``model_final``
    * - Model against transistors, largest edge delay difference (limit 3 ns)
-     -
-     -
-     -
+     - 0.16
+     - 0.45
+     - 2.09
      - ns
-     - model
-     -
+     - model and transistors
+     - ``model_final``
    * - Duty error, duty 10 to 90%
-     -
-     -
-     -
+     - 0.16
+     - 0.50
+     - 0.82
      - points
      - model
-     -
-   * - Shortest PWM pulse passed
-     -
-     -
-     -
+     - model records
+   * - Shortest PWM pulse passed as one output pulse
+     - 2.6
+     - 4.5
+     - 10.5
      - ns
      - model
-     -
+     - model records
    * - Highest PWM frequency decoded, 50% duty
-     -
-     -
-     -
+     - 1.85
+     - 3.06
+     - 11.4
      - MHz
      - model
-     -
+     - model records
+
+The highest frequency is set at every corner by the duty error, which
+passes 3 points once the gap between the falling and rising delays reaches
+3% of the period, not by a missing edge. It is lowest at ff_cold, where that
+gap is largest (16 ns).
 
 Typical curves
 --------------
@@ -510,7 +541,8 @@ from these runs of the design of commit 46662ff.
      - ``build/signoff/main_mm40``, the ``rx_mismatch`` run above (40 samples
        at ss_cold, on commit 15d0dff)
    * - ``model_duty.png``
-     - the model's duty records, not made yet
+     - ``build/model/duty_records_tt.csv``, written by ``make model-records
+       MODEL_RUN=build/signoff/model_final``
    * - ``rx_core_layout.png``
      - ``make layout``
 
@@ -529,10 +561,10 @@ from these runs of the design of commit 46662ff.
 
    Receiver margins of the 40 mismatch samples at ss_cold. RX extracted.
 
-When the model's records are absent, ``tools/plots.py`` prints that it
-skipped the duty plot, and ``model_duty.png`` (duty error and edge delay
-against duty from 10 to 90%) is not made. It is not shown here until the
-model run exists.
+.. figure:: model_duty.png
+
+   Duty error and edge delay against duty from 10 to 90% at 500 kHz, model
+   with the parameters fitted at tt.
 
 .. figure:: rx_core_layout.png
 
@@ -603,6 +635,12 @@ Cp of each stage is therefore sized with Cs and the start devices in place
 (33.5, 37.5 and 19.5 um sides), which gives 1.985 GHz and shares of 33.4,
 33.2 and 33.3% at tt. A different Cs means retuning the three Cp, and the
 cited sweep puts the locking limit near 1 pF.
+
+The coupling kp between neighbouring TX coils depends on the package. In
+``make kp-sweep`` (``doc/kp_sweep.rst``), with kp from -0.03 to +0.03 at
+ff_hot and ss_hot, the carrier stayed at 48.6 mV or more, between 1.907 and
+2.060 GHz, and the highest device voltage at 1.280 V or less, so every
+carrier limit holds over that range.
 
 Start sequence
 ~~~~~~~~~~~~~~
@@ -680,4 +718,11 @@ Limitations
   records passives against transistors and the sf and fs corners instead.
 * The benches tie ``gtx`` and ``grx`` together. The common-mode transient
   immunity study is not made.
-* The model figures are not filled in, because the model is not built yet.
+* The comparator shows no hysteresis in its DC sweep at any corner, and its
+  offset sigma at ss_cold (1.32 mV over 40 samples) is 0.63% of the load
+  drop against a budget of 0.5% (``doc/comparator_thresholds.rst``). The
+  mismatch rows still pass at ss_cold.
+* The ``link`` bench's own step under-resolves the carrier at the cold
+  corners, so its delays there are off by up to 1.9 ns. The model bench's
+  one-period figures at a 50 ps step stand for them.
+* The recorded mismatch run at ss_cold has 100 samples, not 300.
