@@ -111,7 +111,7 @@ The planted fault `tests/faults/rx_tune_decade.patch` writes the RX tank load a 
 
 ## Using it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module for the layout, Magic and netgen, Icarus Verilog (`iverilog`, `vvp`) and NumPy for the model, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. Until every part of the specification is built, the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open item with its reason. A row that is missed and not listed there makes `signoff run` end in SIGNOFF FAIL with exit status 1, so `make test` and CI fail.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module for the layout, Magic and netgen, Icarus Verilog (`iverilog`, `vvp`) and NumPy for the model, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. `signoff/pending` lists the project's own open items, records not made and figures outside the plan's budgets that no row holds, each with its reason, and CI prints it. A row that is missed and not listed there makes `signoff run` end in SIGNOFF FAIL with exit status 1, so `make test` and CI fail.
 
 | Command | What it does |
 |---|---|
@@ -175,20 +175,20 @@ The figures are read by sourced control scripts (`benches/*_measure.ctl`, `bench
 
 ### CPU time
 
-The minutes below are each run's time from its deck being written to its log being closed, in the runs named above, with every run on one thread and up to nine runs sharing the 8 cores.
+The minutes below are each run's time from its deck being written to its log being closed. The `link`, `carrier` and `model` figures are from the CI run on commit 840aa5d below, the others from the runs named above, with every ngspice run on one thread and the runs sharing the 8 cores.
 
 | Bench | Runs in CI | Minutes a run |
 |---|---|---|
-| `link` | 5 corners | 9.0 (ss) to 23.0 (tt) |
-| `carrier` | 5 corners | 6.7 to 7.5 |
+| `link` | 5 corners | 7.7 (ss) to 18.7 (tt) |
+| `carrier` | 5 corners | 5.5 to 6.0 |
 | `rx_mismatch` | 40 samples at ss_cold | 2.9 to 6.1 |
 | `core` | 5 corners, in `signoff/rx_core.toml` | 3.4 to 4.4 |
 | `startup` | 5 corners, and 5 more under the planted fault | under 0.5 |
 | `bias_loop` | 5 corners | under 0.1 |
-| `model` | 5 corners | about 9 to 10: the fits (2 + 1 + 6 minutes) beside a 9-minute transistor period, two ngspice runs at a time |
+| `model` | 5 corners | 11.4 to 12.3, against an aim of 8: the fits (2.9 to 3.1, 0.7 to 1.0 and 7.5 to 7.9 minutes) beside the transistor period (11.4 to 12.3 minutes), two ngspice runs at a time |
 | `carrier` under `rx_tune_decade` | 5 corners | as `carrier` |
 
-The `link` bench at tt is the longest single run, so a CI run takes at least about 25 minutes however many cores it has, against an aim of 30 minutes in all. `bash .ci/run` on a clean clone of commit 7fb1139 with an empty `HOME` took 2668 s (44.5 minutes) on 8 cores and ended `make test: 3 passed, 0 failed`, with SIGNOFF OPEN on `signoff/ascent_bridge.toml` (only the two model rows open) and SIGNOFF PASS on `signoff/rx_core.toml`. Its worst figures for every row are the same as those above.
+The `link` bench at tt is the longest single run, so a CI run takes at least about 20 minutes however many cores it has, against an aim of 30 minutes in all. `bash .ci/run` on a clean clone of commit 840aa5d with an empty `HOME` took 3487 s (58 minutes) on 8 cores, over that aim, and ended `make test: 5 passed, 0 failed` with SIGNOFF PASS on both configurations. The spec check of `signoff/ascent_bridge.toml` took 41 minutes and its two planted faults 12 minutes more: `rx_tune_decade` was caught by `carrier_amplitude` (29.6 mV at ss_hot and below 40 mV at one more corner) and `bias_startup_open` by `bias_startup` (25 us at ss_cold). Its worst figures for every row are the same as those above.
 
 ## Documents
 
