@@ -61,9 +61,11 @@ ff_hot locked with the middle stage dead
    sets about 6 mA for a stalled stage at tt, below the running current.
 
 The PMOS stage started out of phase
-   Stage 3 takes the inverted PWM, and its clamp lines are crossed so that
-   its n side is released first, which starts it in phase with the NMOS
-   stages.
+   Stage 3 took the inverted PWM, and its clamp lines were crossed so that
+   its n side was released first, which started it in phase with the NMOS
+   stages. The start circuit, which kicks every tank the same way, later
+   took over that job, and the clamp lines of ``tx_stage_p`` are no longer
+   crossed.
 
 The stage-1 clamp saw 1.32 V gate to drain at the stop edge
    Its gate node dipped about 80 mV below ``gtx`` as the tank rang down.
