@@ -185,7 +185,7 @@ The minutes below are each run's time from its deck being written to its log bei
 | `core` | 5 corners, in `signoff/rx_core.toml` | 3.4 to 4.4 |
 | `startup` | 5 corners, and 5 more under the planted fault | under 0.5 |
 | `bias_loop` | 5 corners | under 0.1 |
-| `model` | 5 corners | 11.4 to 12.3, against an aim of 8: the fits (2.9 to 3.1, 0.7 to 1.0 and 7.5 to 7.9 minutes) beside the transistor period (11.4 to 12.3 minutes), two ngspice runs at a time |
+| `model` | 5 corners | 11.4 to 12.3, against an aim of 8: the fits (2.7 to 3.1, 0.7 to 1.0 and 7.5 to 7.9 minutes) beside the transistor period (11.4 to 12.3 minutes), two ngspice runs at a time |
 | `carrier` under `rx_tune_decade` | 5 corners | as `carrier` |
 
 The `link` bench at tt is the longest single run, so a CI run takes at least about 20 minutes however many cores it has, against an aim of 30 minutes in all. `bash .ci/run` on a clean clone of commit 840aa5d with an empty `HOME` took 3487 s (58 minutes) on 8 cores, over that aim, and ended `make test: 5 passed, 0 failed` with SIGNOFF PASS on both configurations. The spec check of `signoff/ascent_bridge.toml` took 41 minutes and its two planted faults 12 minutes more: `rx_tune_decade` was caught by `carrier_amplitude` (29.6 mV at ss_hot and below 40 mV at one more corner) and `bias_startup_open` by `bias_startup` (25 us at ss_cold). Its worst figures for every row are the same as those above.
