@@ -12,8 +12,8 @@ vsup_closed sup_closed 0 {vdd}
 rsup_closed sup_closed vdd_closed 10
 xclosed vdd_closed 0 rect_closed cmp_closed gate_closed gate_closed rx_bias_loop
 vcore_closed core_closed 0 {vdd}
-xcoil_closed 0 0 0 0 0 0 0 0 0 rp_closed rn_closed 0 coupler
-xcore_closed rp_closed rn_closed out_closed core_closed 0 rect_closed cmp_closed rx_core
+xcoil_closed 0 0 0 0 0 0 0 0 0 rp_closed rn_closed tap_closed coupler
+xcore_closed rp_closed rn_closed tap_closed out_closed core_closed 0 rect_closed cmp_closed rx_core
 
 * Loop broken at the mirror gate, driven side
 vsup_open sup_open 0 {vdd}
@@ -21,8 +21,8 @@ rsup_open sup_open vdd_open 10
 vdrive gate_drive 0 dc 0.7 ac 1
 xopen vdd_open 0 rect_open cmp_open gate_drive gate_sense rx_bias_loop
 vcore_open core_open 0 {vdd}
-xcoil_open 0 0 0 0 0 0 0 0 0 rp_open rn_open 0 coupler
-xcore_open rp_open rn_open out_open core_open 0 rect_open cmp_open rx_core
+xcoil_open 0 0 0 0 0 0 0 0 0 rp_open rn_open tap_open coupler
+xcore_open rp_open rn_open tap_open out_open core_open 0 rect_open cmp_open rx_core
 
 * Replica of the gates that gate_sense no longer drives. Its own diode side
 * is held at the closed-loop gate voltage, so its drains sit where they do
@@ -32,8 +32,8 @@ rsup_replica sup_replica vdd_replica 10
 vreplica gate_replica 0 dc 0.7
 xreplica vdd_replica 0 rect_replica cmp_replica gate_sense gate_replica rx_bias_loop
 vcore_replica core_replica 0 {vdd}
-xcoil_replica 0 0 0 0 0 0 0 0 0 rp_replica rn_replica 0 coupler
-xcore_replica rp_replica rn_replica out_replica core_replica 0 rect_replica cmp_replica rx_core
+xcoil_replica 0 0 0 0 0 0 0 0 0 rp_replica rn_replica tap_replica coupler
+xcore_replica rp_replica rn_replica tap_replica out_replica core_replica 0 rect_replica cmp_replica rx_core
 
 .control
 * Find the closed-loop gate voltage and bias both broken sides with it

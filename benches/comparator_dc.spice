@@ -13,14 +13,14 @@ rdd vdd_s vdd 0.5
 
 * Rectifier inputs grounded through the RX coil, TX coils tied to ground
 xcoil 0 0 0 0 0 0 0 0 0 rp rn rc coupler
-rwtap rc 0 0.5
+rwtap rc tap 0.5
 
 * Receiver path with a shift between rect and the comparator
 * The shift is the only source in the path, so the rectifier sets the
 * common mode and the source impedance that the comparator sees.
-xrectifier rp rn rect ref vdd 0 ibias_rect rx_rectifier
+xrectifier rp rn tap rect ref vdd 0 ibias_rect decision decision_b rx_rectifier
 vshift rect_in rect dc 0
-xcomparator rect_in ref out vdd 0 ibias_cmp rx_comparator
+xcomparator rect_in ref out vdd 0 ibias_cmp decision decision_b rx_comparator
 xbias vdd 0 ibias_rect ibias_cmp rx_bias
 
 * Output load

@@ -1,6 +1,6 @@
 * RX hysteretic comparator
 
-.subckt rx_comparator rect ref out vdd grx ibias
+.subckt rx_comparator rect ref out vdd grx ibias decision stage_b
 
 * Bias diode
 * 2u/2u, the unit of every tail here, holding the ibias port near 0.45 V
@@ -73,5 +73,10 @@ xi1n stage_b stage grx grx sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xi1p stage_b stage vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xi2n out stage_b grx grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xi2p out stage_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+
+* Decision for the threshold split
+xi3n decision stage_b grx grx sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi3p decision stage_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends rx_comparator

@@ -14,12 +14,12 @@
 
 * Centre tap strap
 * 0.5 ohm wire estimate
-rwtap rc grx 0.5
+rwtap rc tap 0.5
 
 * Tuning capacitor
 xcrx rp rn cap_cmim w={rx_crx_side} l={rx_crx_side}
 
-xcore rp rn out vdd grx ibias_rect ibias_cmp rx_core
+xcore rp rn tap out vdd grx ibias_rect ibias_cmp rx_core
 xbias vdd grx ibias_rect ibias_cmp rx_bias
 
 * Wire estimates
