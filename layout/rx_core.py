@@ -205,7 +205,7 @@ def mos_geometry(cell, layout):
         return found
     active = max(boxes(ACTIV), key=lambda item: item.area())
     fingers = sorted({(round(item.left, 3), round(item.right, 3)) for item in boxes(GATPOLY)})
-    stripes = sorted({round(item.center().x, 3) for item in boxes(METAL1) if item.height() > 0.3})
+    stripes = sorted({round(item.center().x, 3) for item in boxes(METAL1) if item.height() > 0.25})
     return active, fingers, stripes
 
 
@@ -329,102 +329,127 @@ def gate_strap(canvas, x1, x2, top, outward=1):
 
 # Rectifier array
 
+# Each array unit is three 32 um fingers, strapped at both ends. Magic extracts every finger
+# as a device of its own, so fewer, longer fingers simulate faster, but the signal gates carry
+# the carrier, and a 96 um finger fed from one end loses about a fifth of its gate swing in the poly.
+UNIT_FINGERS = 3
+
+
+def island_nets(first, second):
+    """Stripe nets and finger owners of two units on one diffusion, drain shared, a dummy at each end."""
+    drain, source_a, source_b = first.nets[0], first.nets[2], second.nets[2]
+    nets = [source_a if index % 2 == 0 else drain for index in range(UNIT_FINGERS + 1)]
+    nets += [source_b if index % 2 == 0 else drain for index in range(UNIT_FINGERS)][::-1]
+    owners = [None] + [first] * UNIT_FINGERS + [second] * UNIT_FINGERS + [None]
+    return [source_a] + nets + [source_b], owners
+
+
 def rectifier_array(canvas, channel, devices, x0, y0):
-    """Signal and replica pairs in two mirrored rows of 2-finger units, common centroid."""
+    """Signal and replica pairs in two rows of drain-sharing islands, common centroid."""
     pairs = [device for device in devices if device.model == "sg13_lv_nmos" and device.value("w") >= 100]
     pairs.sort(key=lambda device: device.name)
-    if len(pairs) != 4:
-        raise SystemExit("the rectifier array expects four large pair devices")
-    fingers = int(pairs[0].params["ng"])
-    width = pairs[0].value("w") / fingers
-    length = pairs[0].params["l"]
-    units = fingers // 2
-
-    # interleave signal and replica units, ABCD DCBA ABCD over DCBA ABCD DCBA
     signal = [device for device in pairs if device.nets[0] == pairs[0].nets[0]]
     replica = [device for device in pairs if device not in signal]
-    order = [signal[0], replica[0], signal[1], replica[1]]
-    forward = list(range(4))
-    backward = forward[::-1]
-    per_row = units * 4 // 2
-    row_a = [order[(forward + backward)[index % 8]] for index in range(per_row)]
-    row_b = [order[(backward + forward)[index % 8]] for index in range(per_row)]
-    for device in pairs:
-        centroid = [index for index, unit in enumerate(row_a) if unit is device]
-        centroid += [index for index, unit in enumerate(row_b) if unit is device]
-        if len(centroid) != units or abs(sum(centroid) / units - (per_row - 1) / 2) > 1e-9:
-            raise SystemExit(f"{device.name} is not centred in the array")
+    if len(signal) != 2 or len(replica) != 2 or len({device.nets[0] for device in replica}) != 1:
+        raise SystemExit("the rectifier array expects two pairs of large devices, each pair on one drain")
+    if UNIT_FINGERS % 2 == 0:
+        raise SystemExit("two units share a drain only with an odd finger count")
+    width = pairs[0].value("w") / (2 * UNIT_FINGERS)
+    length = pairs[0].params["l"]
 
-    dummies = 2
-    row = canvas.pcell("nmos", {"w": f"{width * (per_row * 2 + 2 * dummies):g}u", "l": length,
-                                "ng": str(per_row * 2 + 2 * dummies)})
-    active, poly, stripes = mos_geometry(row, canvas.layout)
+    # one unit of each device in each row, in reverse order in the upper row
+    rows = [[signal, replica], [replica[::-1], signal[::-1]]]
+    fingers = 2 * UNIT_FINGERS + 2
+    island = canvas.pcell("nmos", {"w": f"{width * fingers:g}u", "l": length, "ng": str(fingers)})
+    active, poly, stripes = mos_geometry(island, canvas.layout)
     top = active.height()
-    source = pairs[0].nets[2]
-    grounds = pairs[0].nets[3]
-    gates = [device.nets[1] for device in order]
-    drains = sorted({device.nets[0] for device in pairs})
+    pitch = active.width() + 2.0
+    right = pitch + active.width()
+    gates = [device.nets[1] for device in signal + replica]
+    buses = list(dict.fromkeys([signal[0].nets[0], signal[0].nets[2], replica[0].nets[2],
+                                signal[1].nets[2], replica[0].nets[0]]))
+    bus_y = {net: top * (index + 1) / (len(buses) + 1) for index, net in enumerate(buses)}
     gate_tracks = {net: top + 1.2 + index * 0.8 for index, net in enumerate(gates)}
     row_b_bottom = top + 1.2 + 3 * 0.8 + 1.0
-    buses = {source: [1.0, top - 1.0], drains[0]: [top * 0.375], drains[1]: [top * 0.625]}
-    exits = {net: active.right + 3.2 + index * DROP_PITCH for index, net in enumerate([drains[0], source, drains[1]])}
+    exits = {net: right + 3.2 + index * DROP_PITCH for index, net in enumerate(buses)}
 
-    for units_in_row, flip, offset in ((row_a, False, -0.8), (row_b, True, 0.8)):
+    centres = {device.name: [] for device in pairs}
+    for row, flip in zip(rows, (False, True)):
         origin = y0 + (row_b_bottom + top if flip else 0.0)
+        for index, (first, second) in enumerate(row):
+            left = x0 + index * pitch
+            canvas.at(left, origin, flip)
+            canvas.place(island, 0, 0)
+            nets, owners = island_nets(first, second)
+
+            # stripes to their buses
+            for x, net in zip(stripes, nets):
+                canvas.stripe_via(x, bus_y[net])
+
+            # unit gates strapped at both ends
+            # the inner strap rises in Metal1, the outer one in Metal3 over the unit, offset by row
+            for device in (first, second):
+                members = [finger for finger, owner in enumerate(owners) if owner is device]
+                low, high = poly[members[0]][0], poly[members[-1]][1]
+                track = gate_tracks[device.nets[1]]
+                local_track = row_b_bottom + top - track if flip else track
+                middle = sum(poly[members[len(members) // 2]]) / 2 + (0.4 if flip else -0.4)
+                y = gate_strap(canvas, low, high, top)
+                canvas.poly_contact(middle, y)
+                canvas.vline(METAL1, middle, y, local_track, 0.3)
+                canvas.via1(middle, local_track)
+                outer = sum(poly[members[-1] if flip else members[0]]) / 2
+                y = gate_strap(canvas, low, high, 0.0, outward=-1)
+                canvas.poly_contact(outer, y)
+                canvas.via1(outer, y)
+                canvas.via2(outer, y)
+                canvas.vline(METAL3, outer, y, local_track, DROP_WIDTH)
+                canvas.via2(outer, local_track)
+                for finger in members:
+                    centres[device.name].append((left + sum(poly[finger]) / 2, origin + (-top if flip else top) / 2))
+
+            # dummy gates to their outer stripes, because LVS drops a dummy only when gate, drain and source share a net
+            for finger, stripe in ((0, stripes[0]), (-1, stripes[-1])):
+                low, high = poly[finger]
+                y = gate_strap(canvas, min(low, stripe - 0.15), max(high, stripe + 0.15), 0.0, outward=-1)
+                canvas.poly_contact(stripe, y)
+                canvas.vline(METAL1, stripe, y, 0.1, 0.16)
+
+        # buses along the row to the exits
         canvas.at(x0, origin, flip)
-        canvas.place(row, 0, 0)
-
-        # source and drain stripes to their buses
-        drain_stripes = {dummies + 1 + 2 * unit: device for unit, device in enumerate(units_in_row)}
-        for index, x in enumerate(stripes):
-            net = drain_stripes[index].nets[0] if index in drain_stripes else source
-            for y in buses[net]:
-                canvas.stripe_via(x, y)
-        for net, heights in buses.items():
-            for y in heights:
-                canvas.hline(METAL2, active.left, exits[net], y, 0.3)
-                canvas.square(VIA2, exits[net], y, 0.19)
-                canvas.square(METAL3, exits[net], y, PAD)
-
-        # unit gates to the shared tracks between the rows
-        for unit, device in enumerate(units_in_row):
-            left = poly[dummies + 2 * unit][0]
-            right_edge = poly[dummies + 2 * unit + 1][1]
-            y = gate_strap(canvas, left, right_edge, top)
-            x = stripes[dummies + 2 * unit + 1] + offset
-            canvas.poly_contact(x, y)
-            track = gate_tracks[device.nets[1]]
-            local_track = row_b_bottom + top - track if flip else track
-            canvas.vline(METAL1, x, y, local_track, 0.3)
-            canvas.via1(x, local_track)
-
-        # tie dummy gates to their source stripe; LVS drops a dummy only when gate, drain and source share a net
-        for group, stripe in ((poly[:dummies], stripes[dummies // 2]), (poly[-dummies:], stripes[-1 - dummies // 2])):
-            y = gate_strap(canvas, group[0][0], group[-1][1], 0.0, outward=-1)
-            canvas.poly_contact(stripe, y)
-            canvas.vline(METAL1, stripe, y, 0.1, 0.16)
-
+        for net, y in bus_y.items():
+            canvas.hline(METAL2, 0.0, exits[net], y, 0.3)
+            canvas.square(VIA2, exits[net], y, 0.19)
+            canvas.square(METAL3, exits[net], y, PAD)
     canvas.at(0, 0)
 
+    # check the centroids
+    centre = (x0 + right / 2, y0 + (row_b_bottom + top) / 2)
+    for name, points in centres.items():
+        x = sum(point[0] for point in points) / len(points)
+        y = sum(point[1] for point in points) / len(points)
+        if abs(x - centre[0]) > 1e-6 or abs(y - centre[1]) > 1e-6:
+            raise SystemExit(f"{name} is not centred in the array")
+
     # gate tracks out to the left
-    left = x0 - 2.0 - 3 * DROP_PITCH
+    start = x0 - 2.0 - 3 * DROP_PITCH
     for index, net in enumerate(gates):
-        x = left + index * DROP_PITCH
-        canvas.hline(METAL2, x, x0 + active.right, y0 + gate_tracks[net], TRACK_WIDTH)
+        x = start + index * DROP_PITCH
+        canvas.hline(METAL2, x, x0 + right, y0 + gate_tracks[net], TRACK_WIDTH)
         channel.drop(net, x, y0 + gate_tracks[net])
 
     # bus exits joined up the right side
     for net, x in exits.items():
-        lowest = min(buses[net])
+        lowest = bus_y[net]
         highest = row_b_bottom + top - lowest
         canvas.vline(METAL3, x0 + x, y0 + lowest, y0 + highest, DROP_WIDTH)
         channel.drop(net, x0 + x, y0 + highest)
 
     # guard ring, tied to ground
-    ring = (x0 - 1.6, y0 - 1.6, x0 + active.right + 1.6, y0 + row_b_bottom + top + 1.6)
+    ring = (x0 - 1.6, y0 - 1.6, x0 + right + 1.6, y0 + row_b_bottom + top + 1.6)
     guard_ring(canvas, *ring)
-    terminal(canvas, channel, grounds, ring[0] + 2.0, ring[3] + 0.4)
-    return ring
+    terminal(canvas, channel, pairs[0].nets[3], ring[0] + 2.0, ring[3] + 0.4)
+    return (ring[0], ring[1], x0 + exits[buses[-1]], ring[3])
 
 
 # Bias rows
@@ -483,7 +508,7 @@ def bias_row(canvas, channel, units, x0, y0):
     canvas.at(0, 0)
     for index, (net, y) in enumerate(bus_y.items()):
         x = x0 + exit_x + index * DROP_PITCH
-        canvas.hline(METAL2, x0 + stripes[0], x, y0 + y, 0.26)
+        canvas.hline(METAL2, x0 + stripes[0] - 0.1, x, y0 + y, 0.26)
         channel.drop(net, x, y0 + y)
     canvas.hline(METAL2, gate_pad[0], x0 - 1.2, gate_pad[1], PAD)
     channel.drop(gate, x0 - 1.2, gate_pad[1])
@@ -559,21 +584,26 @@ def device_row(canvas, channel, devices, tie_net, x0, y0, well=False):
         kind = "pmos" if device.model == "sg13_lv_pmos" else "nmos"
         cell = canvas.pcell(kind, {"w": device.params["w"], "l": device.params["l"], "ng": "1"})
         active, poly, stripes = mos_geometry(cell, canvas.layout)
-        top = active.height()
+        top = active.top
         canvas.at(x, y0)
         canvas.place(cell, 0, 0)
 
-        # gate pad above the finger
+        # gate pad above the finger, kept narrow on a long one clear of its dogbone ends
         left, right = poly[0]
         centre = (left + right) / 2
-        half = max((right - left) / 2, 0.15)
+        half = min(max((right - left) / 2, 0.15), 0.5)
         canvas.box(GATPOLY, centre - half, top + 0.10, centre + half, top + 0.58)
         canvas.poly_contact(centre, top + 0.38)
         canvas.at(0, 0)
         drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-        middle = y0 + min(top / 2, top - 0.25)
+        middle = y0 + active.center().y
         terminal(canvas, channel, source, x + stripes[0], middle, x + stripes[0] - 0.8, stripe=True)
         terminal(canvas, channel, drain, x + stripes[-1], middle, x + stripes[-1] + 0.8, stripe=True)
+
+        # pad the short stripes of a narrow device up to the Metal1 minimum area
+        if active.height() < 0.3:
+            for stripe in (stripes[0], stripes[-1]):
+                canvas.square(METAL1, x + stripe, middle, 0.32)
         terminal(canvas, channel, gate, x + centre, y0 + top + 0.38)
         x += active.width() + 2.8
 
@@ -619,37 +649,76 @@ def resistor_row(canvas, channel, resistors, x0, y0):
     return x
 
 
-def capacitor(canvas, channel, units, x0, y0, plate_label):
-    """Parallel MIM units stacked in a column, plates joined, dropped once from the lowest unit."""
-    top_net, bottom_net = units[0].nets[0], units[0].nets[1]
-    width = units[0].value("w")
+def group_height(units):
+    return sum(device.value("l") for device in units) + 2.0 * (len(units) - 1)
+
+
+def stack_columns(groups, limit, gap):
+    """MIM groups in columns under a height limit, largest first.
+
+    Equal groups fill their columns across, so partners such as the two input couplings sit alike.
+    """
+    columns = []
+    runs = {}
+    for units in groups:
+        runs.setdefault((units[0].params["w"], units[0].params["l"], len(units)), []).append(units)
+    for run in runs.values():
+        height = group_height(run[0])
+        count = -(-len(run) // max(1, int((limit + gap) // (height + gap))))
+        columns += [run[index::count] for index in range(count)]
+
+    # merge short columns while they fit
+    merged = []
+    for column in columns:
+        if merged and sum(group_height(units) + gap for units in merged[-1] + column) <= limit + gap:
+            merged[-1] = merged[-1] + column
+        else:
+            merged.append(column)
+    return merged
+
+
+def column_drops(column, x0, y0, gap):
+    """Net, lane and height of each plate's drop; the lanes stand right of the column, two a group."""
+    lane = x0 + max(units[0].value("w") for units in column) + 1.6
     y = y0
-    for index, device in enumerate(units):
-        cell = canvas.pcell("cmim", {"w": device.params["w"], "l": device.params["l"]})
-        canvas.place(cell, x0, y)
-        if index:
-            canvas.box(METAL5, x0 - 0.6, y - 2.0, x0 + width + 0.6, y)
-            canvas.box(TOPMETAL1, x0 + width / 2 - 5.0, y - 3.0, x0 + width / 2 + 5.0, y + 1.0)
-        y += device.value("l") + 2.0
+    for units in column:
+        yield units[0].nets[1], lane, y + 1.5
+        yield units[0].nets[0], lane + DROP_PITCH, y + 4.0
+        lane += 2 * DROP_PITCH
+        y += group_height(units) + gap
 
-    # bottom plate
-    canvas.box(METAL5, x0 + 1.0, y0 - 3.6, x0 + 3.0, y0)
-    canvas.via4(x0 + 2.0, y0 - 2.6)
-    canvas.via3(x0 + 2.0, y0 - 2.6)
-    channel.drop(bottom_net, x0 + 2.0, y0 - 2.6)
 
-    # top plate, labelled where it is a port and nothing else
-    if plate_label:
-        canvas.label(TOPMETAL1, top_net, x0 + width / 2, y0 + units[0].value("l") / 2)
-        return x0 + width + 0.6
-    island = x0 + width + 1.6
-    canvas.box(TOPMETAL1, x0 + width - 3.0, y0 + 1.0, island + 2.0, y0 + 3.0)
-    canvas.box(METAL5, island, y0 - 1.0, island + 2.0, y0 + 3.0)
-    canvas.square(TOPVIA1, island + 1.0, y0 + 2.0, 0.42)
-    canvas.via4(island + 1.0, y0)
-    canvas.via3(island + 1.0, y0)
-    channel.drop(top_net, island + 1.0, y0)
-    return island + 2.0
+def capacitor_column(canvas, channel, column, x0, y0, gap):
+    """MIM groups stacked in a column, parallel units joined, each plate strapped right to its own lane."""
+    drops = list(column_drops(column, x0, y0, gap))
+    y = y0
+    for index, units in enumerate(column):
+        width = units[0].value("w")
+        base = y
+        for unit, device in enumerate(units):
+            cell = canvas.pcell("cmim", {"w": device.params["w"], "l": device.params["l"]})
+            canvas.place(cell, x0, y)
+            if unit:
+                canvas.box(METAL5, x0 - 0.6, y - 2.0, x0 + width + 0.6, y)
+                canvas.box(TOPMETAL1, x0 + width / 2 - 5.0, y - 3.0, x0 + width / 2 + 5.0, y + 1.0)
+            y += device.value("l") + 2.0
+        y += gap - 2.0
+
+        # bottom plate strapped in Metal5
+        (bottom_net, bottom_lane, bottom_y), (top_net, top_lane, top_y) = drops[2 * index:2 * index + 2]
+        canvas.box(METAL5, x0 + width, base + 0.6, bottom_lane + 0.2, base + 2.4)
+        canvas.via4(bottom_lane, bottom_y)
+        canvas.via3(bottom_lane, bottom_y)
+
+        # top plate strapped in TopMetal1 down to a Metal5 island
+        canvas.box(TOPMETAL1, x0 + width - 3.0, base + 4.6, top_lane + 0.8, base + 6.4)
+        canvas.box(METAL5, top_lane - 0.5, base + 3.6, top_lane + 0.5, base + 6.4)
+        canvas.square(TOPVIA1, top_lane, base + 5.5, 0.42)
+        canvas.via4(top_lane, top_y)
+        canvas.via3(top_lane, top_y)
+    for net, x, y in drops:
+        channel.drop(net, x, y)
+    return max(x for _, x, _ in drops) + 0.8
 
 
 # Top cell
@@ -690,12 +759,13 @@ def build(schematic, lifts=None):
     if unknown:
         raise SystemExit(f"no layout for {', '.join(unknown)}")
 
-    # one channel track a net
     # one track a net: the envelope pair on quiet tracks, other partners at opposite ends
+    # the coil ends carry the carrier, so they take the far edge, away from the envelope pair
     envelope = pairs[0].nets[0], pairs[-1].nets[0]
+    coil = [device.nets[2] for device in pairs if device.nets[0] == envelope[0]]
     nets = [envelope[0], ground, envelope[1], "vdd"]
     for device in devices:
-        nets += [net for net in device.nets if net not in nets and net not in ("inp", "inn")]
+        nets += [net for net in device.nets if net not in nets + coil]
     partners = {}
     for net in nets:
         for first, second in (("_a", "_b"), ("_p", "_n"), ("_rp", "_rn")):
@@ -703,7 +773,7 @@ def build(schematic, lifts=None):
                 partners[net] = net[:-len(second)] + first
     lower = [net for net in nets[4:] if net in partners.values()]
     upper = [net for net in nets[4:] if net in partners]
-    nets = nets[:4] + lower + [net for net in nets[4:] if net not in lower + upper] + upper
+    nets = nets[:4] + lower + [net for net in nets[4:] if net not in lower + upper] + upper + coil
     channel = Channel(canvas, nets)
 
     # lower band: arrays and devices under the channel, each lifted to meet it
@@ -720,7 +790,7 @@ def build(schematic, lifts=None):
     frames.append(device_row(canvas, channel, pmos, "vdd", frames[-1][2] + 5.0, 4.0 + lifts[len(frames)], well=True))
     channel.place(max(frame[3] for frame in frames) + 3.0)
 
-    # upper band: capacitors, then resistors between them and the channel
+    # upper band: capacitors in columns two large groups high, resistors between them and the channel
     resistor_base = channel.top + 3.0
     tallest = max(canvas.pcell("rppd", {"w": d.params["w"], "l": d.params["l"], "b": d.params.get("b", "0")})
                   .dbbox().height() for d in resistors)
@@ -728,25 +798,21 @@ def build(schematic, lifts=None):
     groups = {}
     for device in capacitors:
         groups.setdefault((device.nets[0], device.nets[1], device.params["w"], device.params["l"]), []).append(device)
-    uses = {}
-    for device in devices:
-        for net in device.nets:
-            uses[net] = uses.get(net, 0) + 1
+    groups = [sorted(groups[key], key=lambda device: device.name)
+              for key in sorted(groups, key=lambda key: (-groups[key][0].value("w"), key))]
+    gap = 6.0
+    limit = 2 * max(group_height(units) for units in groups) + gap
     x = 6.0
-    for key in sorted(groups, key=lambda key: (-groups[key][0].value("w"), key)):
-        units = sorted(groups[key], key=lambda device: device.name)
-        top_net, bottom_net, width = key[0], key[1], units[0].value("w")
-        plate_label = top_net in PORTS and uses[top_net] == len(units)
-        while (channel.blocker(bottom_net, x + 2.0, mim_base)
-               or (not plate_label and channel.blocker(top_net, x + width + 2.6, mim_base))):
+    for column in stack_columns(groups, limit, gap):
+        while any(channel.blocker(net, lane, y) for net, lane, y in column_drops(column, x, mim_base, gap)):
             x += 0.4
-        x = capacitor(canvas, channel, units, x, mim_base, plate_label) + 8.0
+        x = capacitor_column(canvas, channel, column, x, mim_base, gap) + 6.0
     resistor_row(canvas, channel, resistors, 6.0, resistor_base)
 
-    # tracks and port labels
-    for port in PORTS:
-        if port in channel.nets:
-            channel.label(port)
+    # label the ports and the other top-level nets, which benches probe by name
+    for net in channel.nets:
+        if "." not in net:
+            channel.label(net)
     channel.draw()
     return layout, frames
 
@@ -758,7 +824,7 @@ def render(gds, png, width=1200):
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
-    hidden = {(63, 0), (51, 0), (52, 0), (40, 0)} | set(PIN.values()) | set(TEXT.values())
+    hidden = {(63, 0), (51, 0), (52, 0), (40, 0), (129, 0)} | set(PIN.values()) | set(TEXT.values())
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()

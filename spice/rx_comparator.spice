@@ -74,8 +74,9 @@ xi1p stage_b stage vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 xi2n out stage_b grx grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xi2p out stage_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-
 * Decision for the threshold split
+* stage_b and this inverse of it drive the rectifier's split and kick
+* switches, both full swing, so exactly one switch of each pair conducts.
 xi3n decision stage_b grx grx sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi3p decision stage_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
