@@ -71,7 +71,7 @@ xrla ibias split_p_lo grx rppd w=2u l=7.2u b=0
 xrlb split_p_lo bias_mid grx rppd w=2u l=44.5u b=0
 xrlc bias_mid split_n_lo grx rppd w=2u l=44.5u b=0
 xrld split_n_lo split_n_hi grx rppd w=2u l=7.2u b=0
-xrle split_n_hi grx grx rppd w=0.5u l=38.8u b=5
+xrle split_n_hi grx grx rppd w=0.5u l=40.1u b=5
 
 * Split switches
 * NMOS alone passes the 0.4 V taps with the gate at vdd. The 114 kohm

@@ -2,14 +2,15 @@
 
 * Tuning
 * rx_tune_ghz is the carrier that the carrier bench gives at tt, and C_rx
-* resonates the 5 nH coil there. About 0.5 pF of the tank comes from the
-* rectifier (the signal gates through Cc, the signal pair's gate to source
-* capacitance across the coil and its source junctions on the coil ends)
-* and from wiring, so the MIM supplies the rest. At 0.35 pF the loaded tank
-* sat near 1.88 GHz.
+* resonates the 5 nH coil there. About 0.8 pF of the tank comes from the
+* drawn rectifier (the signal gates through Cc, the signal pair's gate to
+* source capacitance across the coil, its source junctions and dummies on
+* the coil ends) and from wiring, so the MIM supplies the rest. The value is
+* set on the extracted core, where it gives the most carrier at tt and
+* ss_hot. The schematic alone peaks near 0.5 pF.
 .param rx_tune_ghz = 1.985
 .param rx_coil_l = 5n
-.param rx_tank_load = 0.5p
+.param rx_tank_load = 0.8p
 .param rx_crx = {1 / ((2 * 3.14159265 * rx_tune_ghz * 1e9)**2 * rx_coil_l) - rx_tank_load}
 .param rx_crx_side = {sqrt(rx_crx / 1.5e-3)}
 
