@@ -32,7 +32,7 @@ xrgrn gate_rn split_n grx rppd w=0.5u l=40u b=0
 * A replica gate sits behind 20 kohm and 10 pF, so a split switched at the
 * resistor alone would take about 200 ns to arrive. Each kick node swings
 * by the whole diode voltage, and 7.4u x 7.4u (about 80 fF) against the
-* gate's 10.4 pF gives about the ladder's 1/138 share of it at once. The signal
+* gate's 10.4 pF gives about the ladder's 1/143 share of it at once. The signal
 * gates carry the same capacitors to grx so the four gate networks match.
 xcfp gate_rp kick_p cap_cmim w=7.4u l=7.4u
 xcfn gate_rn kick_n cap_cmim w=7.4u l=7.4u
@@ -64,8 +64,8 @@ xmtc tap ibias grx grx sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * two currents balance for a carrier of about 2 sqrt(2) dV / (1 + n) peak,
 * where n is the slope factor. dV is a share of the bias diode's voltage,
 * 0.42 to 0.45 V at every corner, so the threshold is a carrier amplitude
-* at every temperature. The ladder gives 5.0% of it while the output is low
-* and 4.3% while it is high (taps one 965 ohm unit apart), which puts the
+* at every temperature. The ladder gives 4.9% of it while the output is low
+* and 4.2% while it is high (taps one 965 ohm unit apart), which puts the
 * carrier thresholds near 29 and 25 mV.
 xrla ibias split_p_lo grx rppd w=2u l=7.2u b=0
 xrlb split_p_lo bias_mid grx rppd w=2u l=44.5u b=0
