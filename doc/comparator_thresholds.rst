@@ -15,31 +15,54 @@ at most 0.5% of the rectifier's load drop.
 Bench
 -----
 
-``benches/comparator_dc.spice`` builds the receiver path as the core does:
-``rx_rectifier`` feeding ``rx_comparator``, both biased by ``rx_bias``, the
-rectifier inputs grounded through the RX coil, and the output loaded by a
-kit inverter and 50 fF. One DC source is placed in series between the
-rectifier's ``rect`` output and the comparator's input, so the rectifier
-sets the common mode and the source impedance that the comparator sees.
-The source is swept with ``.dc`` over 30 mV either side of the idle point
-in 5 uV steps, once so that delta rises and once so that it falls.
-``benches/comparator_dc_measure.ctl`` reads each threshold where the output
-crosses half of ``vdd``, with linear interpolation between the two points
-on either side. The sweep cannot resolve hysteresis below its step, so two
-thresholds read between the same two points are both given as their mean.
+``benches/comparator_dc.spice``, the ``hysteresis`` bench, builds the
+receiver path as ``rx_top`` does: ``rx_rectifier`` feeding
+``rx_comparator``, both biased by ``rx_bias``, the RX coil with its tuning
+capacitor and wire loads, the three TX coils driven in phase through
+10 ohm, and the output loaded by a kit inverter and 50 fF. The comparator's
+``decision`` outputs switch the rectifier's replica split, so the
+hysteresis is made in the rectifier and can only be seen with both blocks
+in the loop. One source, the shift, is placed in series between ``rect``
+and the comparator's input, so the rectifier sets the common mode and the
+source impedance that the comparator sees. A negative shift lowers the
+comparator's input as a carrier lowers ``rect``.
 
 The bench takes the rectifier and comparator from their schematics,
-although the other receiver benches simulate the drawn core. The core is extracted
-with capacitance only, so its DC behaviour is that of the schematic.
+although the other receiver benches simulate the drawn core. The core is
+extracted with capacitance only, so its DC behaviour is that of the
+schematic.
 
-Each DC point starts from the solution of the one before, so the sweep
-carries the latch state along. This was checked on a copy of the tt deck
-with the cross-coupled loads widened from 4.5 to 6 um, which gave ±3.8 mV
-of hysteresis in the DC sweeps and ±3.9 mV on a slow transient ramp up and
-down. With the design's loads, a ramp of 7 mV in 20 us each way at tt put
-the two thresholds at 0.245 and 0.235 mV, where the DC sweeps read
-0.241 mV for both. The 10 uV between the transient's thresholds is the
-comparator's delay on the ramp.
+The trips are read on a transient ramp of the shift, not on DC sweeps. On
+DC steps of 0.1 mV and less the falling trip follows an equilibrium in
+which the comparator's middle stage half opens the split and kick
+switches, and their leak lowers the rectifier bias. The circuit leaves
+that equilibrium in transient, so the DC sweeps put the falling trip tens
+of mV late, by an amount that depended on the step. A coarse DC sweep in
+0.5 mV steps only places the ramp. The ramp runs from idle down past the
+rising trip and back to idle at 50 mV/us, and at 2 mV/us over 2 mV on
+either side of each expected trip, with a 0.5 ns time step. At 1 ns and
+2 ns the output rang through half of ``vdd`` at some falling edges.
+
+``benches/comparator_dc_measure.ctl`` reads each trip as the shift where
+the output crosses half of ``vdd``. The comparator's own thresholds are
+delta = v(ref) - v(rect_in) on the branch ahead of each edge, read 20 ns
+before the crossing, because the split moves ``ref`` within a few ns of
+the edge. Thresholds within 0.05 mV of each other are given as their mean,
+because the comparator's delay on the ramp moves them apart by up to that
+much.
+
+The deck also estimates the noise of ``rect - ref`` with ``.noise`` at
+idle, from 1 kHz to 10 GHz. ngspice devices make no noise in transient, so
+this is a small-signal figure. The same run checks that a lone rppd gives
+4kTR within 2% from 100 kHz to 1 MHz, since a silent resistor model or the
+KLU solver would make the noise read low.
+
+Last, ``rect - ref`` is settled with a 10 mV carrier from 8 to 305 ns and a
+40 mV carrier from 308 to 1010 ns at the loaded rectifier input, each
+averaged over the last 20 carrier periods of its stretch. The drive for
+each level is set as in ``rx_mismatch``, from the AC transfer at the
+carrier and a short RMS correction run. The 40 mV level still moves by a
+few tenths of a mV per 100 ns at the end of its stretch.
 
 The bench prints the figures below.
 
@@ -48,25 +71,70 @@ The bench prints the figures below.
 
    * - Figure
      - Meaning
+     - Failing value
+   * - ``trip_rise_mv``
+     - Shift at which the output rises
+     - 1000
+   * - ``trip_fall_mv``
+     - Shift at which the output falls
+     - 1000
+   * - ``hysteresis_mv``
+     - ``trip_fall_mv`` minus ``trip_rise_mv``
+     - -1000
    * - ``cmp_up_mv``
      - Rising threshold, delta at which the output goes high
+     - 1000
    * - ``cmp_dn_mv``
      - Falling threshold, delta at which the output goes low
+     - 1000
    * - ``cmp_hysteresis_mv``
      - ``cmp_up_mv`` minus ``cmp_dn_mv``
+     - 1000
    * - ``cmp_offset_mv``
      - Midpoint of the two thresholds
+     - 1000
+   * - ``noise_rms_mv``
+     - RMS noise of ``rect - ref`` at idle
+     - -1000
+   * - ``carrier_10mv_peak_mv``, ``carrier_40mv_peak_mv``
+     - Carrier peaks at the rectifier input, sqrt(2) times their RMS
+     - -1000
+   * - ``level10_mv``
+     - ``rect - ref`` at 10 mV, output low
+     - -1000
+   * - ``level40_mv``
+     - ``rect - ref`` at 40 mV, output high
+     - 1000
+   * - ``span_mv``
+     - ``level10_mv`` minus ``level40_mv``
+     - -1000
+   * - ``hysteresis_noise_ratio``
+     - ``hysteresis_mv`` over ``noise_rms_mv``
+     - -1000
+   * - ``hysteresis_span_share``
+     - ``hysteresis_mv`` over ``span_mv``
+     - -1000
    * - ``rect_load_drop_mv``
      - Drop across the rectifier's ``rect`` load at idle, vdd - v(rect)
+     -
 
-If either sweep cannot be read, does not run from one output level to the
-other in the expected direction, or crosses half of ``vdd`` more than once,
-the four comparator figures read 1000. ``tests/measure_test.sh`` runs the
-measurement on the known sweeps in ``tests/cases/comparator_dc_measure_*``.
+The trip and threshold figures fail if either sweep cannot be read, does
+not run from one output level to the other in the expected direction,
+crosses half of ``vdd`` more than once, crosses where the shift moves by
+more than 5 mV/us, or crosses within 20 ns of its start. The noise fails
+unless the rppd check passes and the output is low at idle. A level fails
+if its carrier is more than 5% off or the output is in the wrong state
+over its stretch (low throughout the 10 mV stretch, high from 100 ns into
+the 40 mV stretch on). A figure that must be positive fails as -1000,
+which fails a lower limit and, by its sign, a lone upper one. The two
+ratios fail if any of their inputs failed. ``tests/measure_test.sh`` runs
+each control file on the known cases in ``tests/cases/comparator_dc_*``.
 
 Results
 -------
 
+The records below were made with the DC sweeps of earlier commits, before
+commit eb2490b switched the replica split from the comparator.
 You can repeat the record with::
 
    make comparator-thresholds

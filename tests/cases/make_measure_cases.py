@@ -2,9 +2,9 @@
 """Measurement cases
 
 Writes tests/cases/link_measure_*.spice, rx_mismatch_count_*.spice,
-startup_measure_*.spice, bias_loop_measure_*.spice and
-comparator_dc_measure_*.spice: known waveforms
-for the control scripts in benches/ that read them, each with the figures it
+startup_measure_*.spice, bias_loop_measure_*.spice, comparator_dc_*.spice and
+chatter_count_*.spice:
+known waveforms for the control scripts in benches/ that read them, each with the figures it
 must print.
 """
 from pathlib import Path
@@ -143,11 +143,30 @@ def envelope():
     return " ".join(f"{time}n {level:g}" for time, level in ENVELOPE)
 
 
-def difference(idle=8, level40=-6, level10=7):
-    """Return the rect - ref PWL, flat at idle and at each burst's level, in mV."""
+def ramp_level(time):
+    """Return the difference ramp's level (mV) at a time on it, without the split's step."""
+    if time <= RAMP_TOP[0]:
+        (first, low), (last, high) = RAMP_START, RAMP_TOP
+    else:
+        (first, low), (last, high) = RAMP_TOP, RAMP_END
+    return low + (time - first) / (last - first) * (high - low)
+
+
+def difference(idle=8, level40=-6, level10=7, step=0, edges=None):
+    """Return the rect - ref PWL, flat at idle and at each burst's level, in mV.
+
+    With a step, the ramp drops by it 0.2 ns after the rising ramp edge and
+    comes back 0.2 ns after the falling one, as the replica split does.
+    """
+    ramp = [RAMP_START, RAMP_TOP, RAMP_END]
+    if step:
+        rise, fall = edges
+        ramp = [RAMP_START, (rise, ramp_level(rise)), (rise + 0.2e-9, ramp_level(rise + 0.2e-9) - step),
+                (RAMP_TOP[0], RAMP_TOP[1] - step), (fall, ramp_level(fall) - step),
+                (fall + 0.2e-9, ramp_level(fall + 0.2e-9)), RAMP_END]
     points = [(0, idle), (25e-9, idle), (30e-9, level40), (60e-9, level40), (75e-9, idle), (105e-9, idle),
-              (110e-9, level10), (140e-9, level10), (155e-9, idle), (170e-9, idle), RAMP_START, RAMP_TOP,
-              RAMP_END, (515e-9, idle), (525e-9, idle)]
+              (110e-9, level10), (140e-9, level10), (155e-9, idle), (170e-9, idle)] + ramp + [
+              (515e-9, idle), (525e-9, idle)]
     return " ".join(f"{time:.6e} {level:g}m" for time, level in points)
 
 
@@ -188,20 +207,23 @@ def write_rx(name, about, expectations, out_line, diff_line=None, half_line=f"se
 FAILED_MARGINS = ["margin_40mv_mv <= -900", "margin_10mv_mv <= -900", "margin_idle_mv <= -900"]
 
 write_rx("clean", "the burst decoded, no edge at idle or 10 mV, trips at -1 and 1.5 mV",
-         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "trip_rise_mv = -1 +- 0.01", "trip_fall_mv = 1.5 +- 0.01",
-          "margin_40mv_mv = 5 +- 0.02", "margin_10mv_mv = 5.5 +- 0.02", "margin_idle_mv = 6.5 +- 0.02",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "trip_rise_mv = -0.875 +- 0.01",
+          "trip_fall_mv = 1.375 +- 0.01", "hysteresis_mv = 0 +- 0.02", "margin_40mv_mv = 5.125 +- 0.02",
+          "margin_10mv_mv = 5.625 +- 0.02", "margin_idle_mv = 6.625 +- 0.02",
           "rx_delay_rise_ns = 12 +- 0.3", "rx_delay_fall_ns = 9 +- 0.3"],
          f"vout out 0 pwl({pwl_rx(rx_edges())})")
 
 write_rx("idle_lowest", "the idle level lies below the 10 mV level, trips at -2.5 and 0.5 mV",
-         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "trip_rise_mv = -2.5 +- 0.01", "trip_fall_mv = 0.5 +- 0.01",
-          "margin_40mv_mv = 5.5 +- 0.02", "margin_10mv_mv = 2.5 +- 0.02", "margin_idle_mv = 2.5 +- 0.02",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "trip_rise_mv = -2.375 +- 0.01",
+          "trip_fall_mv = 0.375 +- 0.01", "margin_40mv_mv = 5.625 +- 0.02", "margin_10mv_mv = 2.625 +- 0.02",
+          "margin_idle_mv = 2.625 +- 0.02",
           "rx_delay_rise_ns = 7 +- 0.3", "rx_delay_fall_ns = 20 +- 0.3"],
          f"vout out 0 pwl({pwl_rx(rx_edges(7, 20, -2.5, 0.5))})",
          diff_line=f"vdiff d 0 pwl({difference(idle=3, level40=-8, level10=4.5)})")
 
 write_rx("trip_beyond", "the rising trip lies 1 mV beyond the 40 mV level",
-         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "margin_40mv_mv = -1 +- 0.02", "margin_10mv_mv = 5.5 +- 0.02"],
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "margin_40mv_mv = -0.875 +- 0.02",
+          "margin_10mv_mv = 5.625 +- 0.02"],
          f"vout out 0 pwl({pwl_rx(rx_edges(trip_rise=-7))})")
 
 write_rx("slow_rise", "out rises 44.5 ns after the carrier, after the burst",
@@ -217,7 +239,7 @@ write_rx("early_fall", "out falls 10 ns into the burst and rises again",
          f"vout out 0 pwl({pwl_rx(sorted(rx_edges() + [30e-9, 32e-9]))})")
 
 write_rx("toggles", "a short pulse in the 10 mV burst and one after it",
-         ["missed_40mv = 0 +- 0", "toggles_10mv = 4 +- 0", "margin_40mv_mv = 5 +- 0.02"],
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 4 +- 0", "margin_40mv_mv = 5.125 +- 0.02"],
          f"vout out 0 pwl({pwl_rx(sorted(rx_edges() + [110e-9, 115e-9, 150e-9, 152e-9]))})")
 
 write_rx("idle_toggle", "one short pulse at idle before the 40 mV burst",
@@ -259,6 +281,28 @@ write_rx("missing_input", "no carrier at the rectifier input",
 write_rx("missing_difference", "no rect - ref difference at all",
          ["missed_40mv = 0 +- 0", "margin_40mv_mv <= -1000", "margin_10mv_mv <= -1000", "margin_idle_mv <= -1000"],
          f"vout out 0 pwl({pwl_rx(rx_edges())})", diff_line="rdiff unrelated 0 1k")
+
+# The split's step: 3 mV here, 5 mV with other trips and levels. Each margin
+# loses the step, and a step of the wrong sign fails every margin.
+SPLIT_EDGES = rx_edges()[2:]
+write_rx("split_step", "the split steps rect - ref by 3 mV at both ramp edges",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "trip_rise_mv = -0.875 +- 0.01",
+          "trip_fall_mv = -1.625 +- 0.01", "hysteresis_mv = 3 +- 0.02", "margin_40mv_mv = 2.125 +- 0.02",
+          "margin_10mv_mv = 5.625 +- 0.02", "margin_idle_mv = 6.625 +- 0.02"],
+         f"vout out 0 pwl({pwl_rx(rx_edges())})",
+         diff_line=f"vdiff d 0 pwl({difference(step=3, edges=SPLIT_EDGES)})")
+
+write_rx("split_step_idle_lowest", "a 5 mV step, trips at -2.5 and 0.5 mV, the idle level lowest",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "trip_rise_mv = -2.375 +- 0.01",
+          "trip_fall_mv = -4.625 +- 0.01", "hysteresis_mv = 5 +- 0.02", "margin_40mv_mv = 0.625 +- 0.02",
+          "margin_10mv_mv = 2.625 +- 0.02", "margin_idle_mv = 2.625 +- 0.02"],
+         f"vout out 0 pwl({pwl_rx(rx_edges(7, 20, -2.5, 0.5))})",
+         diff_line=f"vdiff d 0 pwl({difference(idle=3, level40=-8, level10=4.5, step=5, edges=rx_edges(7, 20, -2.5, 0.5)[2:])})")
+
+write_rx("split_wrong_sign", "rect - ref steps up at the rising edge and down at the falling one",
+         ["missed_40mv = 0 +- 0", "toggles_10mv = 0 +- 0", "hysteresis_mv = -3 +- 0.02"] + FAILED_MARGINS,
+         f"vout out 0 pwl({pwl_rx(rx_edges())})",
+         diff_line=f"vdiff d 0 pwl({difference(step=-3, edges=SPLIT_EDGES)})")
 
 
 # start-up and bias loop cases
@@ -372,76 +416,315 @@ write_loop("missing_sweep", "no loop vector", [
 ], ["rtop drive sense 1k", "rbottom sense 0 1k"], loop="")
 
 
-# comparator threshold cases
-def write_comparator(name, about, expectations, first, second, circuit=("vd d 0 0",),
-                     half_line="set half_v = 0.6"):
+# comparator trip cases
+# The shift ramps from 0 to -40 mV over 40 us and back over the next 40 us,
+# at 1 mV/us, and ref - rect steps by the split 1 ns before each output edge.
+RAMP_BOTTOM = 40e-6
+RAMP_DEPTH = 0.040
+TRIP_RISE = -31.4e-3
+TRIP_FALL = -23.7e-3
+SPLIT_LOW = -31.15e-3
+SPLIT_HIGH = -23.55e-3
+
+
+def shift_time(shift, falling, bottom=RAMP_BOTTOM, depth=RAMP_DEPTH):
+    """Return when the ramp passes shift (V), on its way down or back up."""
+    if falling:
+        return -shift / depth * bottom
+    return bottom + (shift + depth) / depth * bottom
+
+
+def step_pwl(times, levels, edge):
+    """Return PWL points that start at levels[0] and step to each next level at each time."""
+    points = [(0.0, levels[0])]
+    for time, before, after in zip(times, levels, levels[1:]):
+        points += [(time - edge / 2, before), (time + edge / 2, after)]
+    return " ".join(f"{time:.9e} {level:g}" for time, level in points)
+
+
+def comparator_sources(rise_at=None, fall_at=None, extra_edges=(), split=True, bottom=RAMP_BOTTOM):
+    """Return the shift, split and output sources for one ramp down and back."""
+    rise_at = shift_time(TRIP_RISE, True, bottom) if rise_at is None else rise_at
+    fall_at = shift_time(TRIP_FALL, False, bottom) if fall_at is None else fall_at
+    edges = sorted([rise_at, fall_at] + list(extra_edges))
+    out_levels = [OUT_HIGH * (index % 2) for index in range(len(edges) + 1)]
+    lines = [f"vs s 0 pwl(0 0 {bottom:.6e} {-RAMP_DEPTH:g} {2 * bottom:.6e} 0)",
+             f"vout out 0 pwl({step_pwl(edges, out_levels, 0.1e-9)})"]
+    if split:
+        split_levels = [SPLIT_LOW, SPLIT_HIGH, SPLIT_LOW]
+        lines.append(f"vr r 0 pwl({step_pwl([rise_at + 1.5e-9, fall_at + 1.5e-9], split_levels, 5e-9)})")
+    else:
+        lines.append(f"vr r 0 {SPLIT_LOW:g}")
+    return lines
+
+
+def write_comparator(name, about, expectations, circuit, order=("first", "second"),
+                     spans=("0,bottom", "bottom,last"), half_line="set half_v = 0.6", shift="v(s)",
+                     delta="v(r) - v(s)", skip=(), stop=2 * RAMP_BOTTOM, step=20e-9):
     """Write one case for benches/comparator_dc_measure.ctl.
 
-    first and second are (sweep, out, delta) triples: the dc sweep of vd, and the
-    out and delta vectors that the case names after it, or None to leave them out.
+    The ramp's way down becomes the sweep named order[0] and its way back
+    order[1], so a case can give the ctl its sweeps in either order. Vectors
+    named in skip are left out.
     """
-    body = list(circuit) + ["", ".control", half_line]
-    plots = []
-    for index, (label, sweep) in enumerate((("first", first), ("second", second))):
-        command, out, delta = sweep
-        body.append(command)
-        if delta is not None:
-            body.append(f"let {label}_delta = {delta}")
-        if out is not None:
-            body.append(f"let {label}_out = {out}")
-        if index == 0:
-            body.append("set first_plot = $curplot")
-    for vector in ("delta", "out"):
-        if (first[2] if vector == "delta" else first[1]) is not None:
-            body.append(f"let first_{vector} = {{$first_plot}}.first_{vector}")
+    body = list(circuit) + ["", ".control", half_line, f"tran {step:g} {stop:g} 0 {step:g}",
+                            f"let shift = {shift}", f"let delta = {delta}", "let out = v(out)",
+                            f"let early = time le {stop / 2:g}",
+                            "let bottom = floor(length(time) * mean(early) - 0.5)",
+                            "let last = length(time) - 1"]
+    for label, span in zip(order, spans):
+        for vector, source in (("time", "time"), ("shift", "shift"), ("delta", "delta"), ("out", "out")):
+            if f"{label}_{vector}" not in skip:
+                body.append(f"let {label}_{vector} = {source}[{span}]")
     body += ["source $ROOT/benches/comparator_dc_measure.ctl", ".endc", ".end"]
-    write_case(f"comparator_dc_measure_{name}", f"Comparator threshold case: {about}", expectations, body)
+    write_case(f"comparator_dc_measure_{name}", f"Comparator trip case: {about}", expectations, body)
 
 
-RISE = "dc vd -10m 10m 10u"
-FALL = "dc vd 10m -10m -10u"
-# out steps between grid points, so the read trip is the interval's midpoint
-UP = (RISE, "1.2 * (v(d) gt 1.235m)", "v(d)")
-DOWN = (FALL, "1.2 * (v(d) gt -0.785m)", "v(d)")
-FAILED = ["cmp_up_mv >= 1000", "cmp_dn_mv >= 1000", "cmp_hysteresis_mv >= 1000", "cmp_offset_mv >= 1000"]
+# trips at -31.4 and -23.7 mV, and the comparator's own thresholds at
+# 0.25 and 0.15 mV, which a swapped edge or sign would exchange
+KNOWN = ["trip_rise_mv = -31.4 +- 0.002", "trip_fall_mv = -23.7 +- 0.002", "hysteresis_mv = 7.7 +- 0.003",
+         "cmp_up_mv = 0.25 +- 0.001", "cmp_dn_mv = 0.15 +- 0.001", "cmp_hysteresis_mv = 0.1 +- 0.002",
+         "cmp_offset_mv = 0.2 +- 0.001"]
+FAILED = ["trip_rise_mv >= 1000", "trip_fall_mv >= 1000", "hysteresis_mv <= -1000", "cmp_up_mv >= 1000",
+          "cmp_dn_mv >= 1000", "cmp_hysteresis_mv >= 1000", "cmp_offset_mv >= 1000"]
 
-write_comparator("up_first", "up at 1.235 mV and down at -0.785 mV, the rising sweep first", [
-    "cmp_up_mv = 1.235 +- 0.001", "cmp_dn_mv = -0.785 +- 0.001",
-    "cmp_hysteresis_mv = 2.02 +- 0.002", "cmp_offset_mv = 0.225 +- 0.001",
-], UP, DOWN)
+write_comparator("up_first", "rises at -31.4 mV and falls at -23.7 mV, the rising sweep first", KNOWN,
+                 comparator_sources())
 
-write_comparator("down_first", "the same trips, the falling sweep first", [
-    "cmp_up_mv = 1.235 +- 0.001", "cmp_dn_mv = -0.785 +- 0.001",
-    "cmp_hysteresis_mv = 2.02 +- 0.002", "cmp_offset_mv = 0.225 +- 0.001",
-], DOWN, UP)
+write_comparator("down_first", "the same trips, the falling sweep first", KNOWN,
+                 comparator_sources(), order=("second", "first"))
 
-write_comparator("rising_source_falling_delta",
-                 "delta falls while the source rises, as in the bench, up at 0.405 mV and down at -2.595 mV", [
-    "cmp_up_mv = 0.405 +- 0.001", "cmp_dn_mv = -2.595 +- 0.001",
-    "cmp_hysteresis_mv = 3 +- 0.002", "cmp_offset_mv = -1.095 +- 0.001",
-], ("dc vd 10m -10m -10u", "1.2 * (-v(d) gt 0.405m)", "-v(d)"),
-   ("dc vd -10m 10m 10u", "1.2 * (-v(d) gt -2.595m)", "-v(d)"))
+# a gain-limited output crosses half vdd where delta is 0.25 mV, both ways
+write_comparator("no_hysteresis", "out ramps through half vdd at the same shift in both sweeps", [
+    "trip_rise_mv = -31.4 +- 0.001", "trip_fall_mv = -31.4 +- 0.001", "hysteresis_mv = 0 +- 0.001",
+    "cmp_up_mv = 0.25 +- 0.001", "cmp_dn_mv = 0.25 +- 0.001", "cmp_hysteresis_mv = 0 +- 0.001",
+], [f"vs s 0 pwl(0 0 {RAMP_BOTTOM:.6e} {-RAMP_DEPTH:g} {2 * RAMP_BOTTOM:.6e} 0)", f"vr r 0 {SPLIT_LOW:g}",
+    "bout out 0 v = min(max(0.6 + 12000 * (v(r) - v(s) - 0.25m), 0), 1.2)"])
 
-# a gain-limited output crosses half vdd at 0.25 mV in both directions
-write_comparator("no_hysteresis", "out ramps through half vdd at 0.25 mV in both sweeps", [
-    "cmp_up_mv = 0.25 +- 0.0001", "cmp_dn_mv = 0.25 +- 0.0001",
-    "cmp_hysteresis_mv = 0 +- 0", "cmp_offset_mv = 0.25 +- 0.0001",
-], (RISE, "v(out)", "v(d)"), (FALL, "v(out)", "v(d)"),
-   circuit=("vd d 0 0", "bout out 0 v = min(max(0.6 + 12000 * (v(d) - 0.25m), 0), 1.2)"))
+write_comparator("close_thresholds", "thresholds of 0.25 and 0.22 mV, closer than the ramp resolves", [
+    "trip_rise_mv = -31.4 +- 0.002", "trip_fall_mv = -23.77 +- 0.002", "hysteresis_mv = 7.63 +- 0.003",
+    "cmp_up_mv = 0.235 +- 0.001", "cmp_dn_mv = 0.235 +- 0.001", "cmp_hysteresis_mv = 0 +- 0",
+    "cmp_offset_mv = 0.235 +- 0.001",
+], comparator_sources(fall_at=shift_time(-23.77e-3, False)))
 
 write_comparator("never_switches", "out stays low in both sweeps", FAILED,
-                 (RISE, "0 * v(d)", "v(d)"), (FALL, "0 * v(d)", "v(d)"))
+                 comparator_sources()[:1] + ["vout out 0 0", f"vr r 0 {SPLIT_LOW:g}"])
 
-write_comparator("inverted", "out goes low while delta rises", FAILED,
-                 (RISE, "1.2 * (v(d) lt 1.235m)", "v(d)"), (FALL, "1.2 * (v(d) lt -0.785m)", "v(d)"))
+write_comparator("chatter", "out rises, falls and rises again on the way down", FAILED,
+                 comparator_sources(extra_edges=(shift_time(-33e-3, True), shift_time(-34e-3, True))))
 
-write_comparator("both_rising", "both sweeps run upwards", FAILED, UP, UP)
+write_comparator("inverted", "out falls on the way down and rises on the way back", FAILED,
+                 comparator_sources()[:1] + [f"vr r 0 {SPLIT_LOW:g}", "vout out 0 pwl(" + step_pwl(
+                     [shift_time(TRIP_RISE, True), shift_time(TRIP_FALL, False)], [OUT_HIGH, 0, OUT_HIGH],
+                     0.1e-9) + ")"])
 
-write_comparator("chatter", "out crosses three times on the rising sweep", FAILED,
-                 (RISE, "1.2 * ((v(d) gt 1.235m) - (v(d) gt 3.005m) + (v(d) gt 4.005m))", "v(d)"), DOWN)
+write_comparator("both_rising", "both sweeps are the way down", FAILED, comparator_sources(),
+                 spans=("0,bottom", "0,bottom"))
 
-write_comparator("missing_vector", "the second sweep has no out vector", FAILED,
-                 UP, (FALL, None, "v(d)"))
+write_comparator("shift_sign", "the shift is given with its sign turned", FAILED, comparator_sources(),
+                 shift="-v(s)")
 
-write_comparator("missing_threshold", "the output threshold is not set", FAILED,
-                 UP, DOWN, half_line="unset half_v")
+write_comparator("fast_ramp", "the shift moves at 10 mV/us through both trips", FAILED,
+                 comparator_sources(bottom=4e-6), stop=8e-6, step=2e-9)
+
+write_comparator("early_edge", "out rises 10 ns after the sweep starts, with no branch ahead of the edge",
+                 FAILED, comparator_sources(rise_at=10e-9))
+
+write_comparator("missing_vector", "the second sweep has no out vector", FAILED, comparator_sources(),
+                 skip=("second_out",))
+
+write_comparator("missing_threshold", "the output threshold is not set", FAILED, comparator_sources(),
+                 half_line="unset half_v")
+
+write_comparator("garbled_threshold", "the output threshold is a word, not a number", FAILED,
+                 comparator_sources(), half_line="set half_v = half")
+
+
+# noise cases
+# Each runs the deck's noise analyses on a stand-in: 10 kohm and 1 pF on
+# rect, whose noise is sqrt(kT/C), 64.37 uV at 27 C (64.32 uV within the
+# band), and a 20 kohm resistor as the probe.
+NOISE_RUNS = [
+    "op",
+    "let idle_out = v(out)",
+    "let probe_ohm = v(probe) / 1u",
+    "let probe_kelvin = v(temperature) + 273.15",
+    "set idle_out_v = \"$&idle_out\"",
+    "set probe_ohm_v = \"$&probe_ohm\"",
+    "set probe_kelvin_v = \"$&probe_kelvin\"",
+    "setplot const",
+    "noise v(rect, ref) vac_p dec 20 1k 10g",
+    "let total = -1",
+    "let total = onoise_total",
+    "set rect_noise_v = \"$&total\"",
+    "setplot const",
+    "noise v(probe) iprobe dec 1 100k 1meg",
+    "let total = -1",
+    "let total = onoise_total",
+    "set probe_noise_v = \"$&total\"",
+]
+
+
+def write_noise(name, about, expectations, rect_c="1p", probe="rprobe probe 0 20k", out_v=0,
+                input_line="vac_p x 0 dc 0 ac 1", after_runs=()):
+    body = [input_line, "rx x 0 1", "rrect rect 0 10k", f"crect rect 0 {rect_c}", "vref ref 0 0",
+            f"vout out 0 {out_v}", "iprobe 0 probe dc 1u ac 1", probe,
+            "btemperature temperature 0 v = temper", "", ".control", "set half_v = 0.6"]
+    body += NOISE_RUNS + list(after_runs)
+    body += ["source $ROOT/benches/comparator_dc_noise.ctl", ".endc", ".end"]
+    write_case(f"comparator_dc_noise_{name}", f"Noise case: {about}", expectations, body)
+
+
+NOISE_FAILED = ["noise_rms_mv <= -1000"]
+
+write_noise("kt_over_c", "10 kohm and 1 pF give 64.32 uV", ["noise_rms_mv = 0.06432 +- 0.0003"])
+
+write_noise("quarter_c", "10 kohm and 0.25 pF give twice that", ["noise_rms_mv = 0.12865 +- 0.0006"],
+            rect_c="0.25p")
+
+write_noise("silent_probe", "the probe resistor makes no noise", NOISE_FAILED,
+            probe="rprobe probe 0 20k noisy=0")
+
+write_noise("idle_high", "the output is high at idle", NOISE_FAILED, out_v=1.2)
+
+write_noise("missing_noise", "the noise input has no AC value, so the analysis of rect - ref fails",
+            NOISE_FAILED, input_line="vac_p x 0 dc 0")
+
+write_noise("garbled_probe", "the probe resistance is a word, not a number", NOISE_FAILED,
+            after_runs=("set probe_ohm_v = ohm",))
+
+
+# level cases
+# A 2 GHz carrier of 10 mV from 8 to 305 ns and 40 mV from 308 to 1010 ns,
+# with rect - ref at 25 mV and -30 mV, and a 1 mV ripple at twice the carrier.
+LEVEL_ENVELOPE = [(0, 0), (5, 0), (8, 0.010), (305, 0.010), (308, 0.040), (1010, 0.040)]
+LEVEL_DIFF = [(0, 0.031), (5, 0.031), (20, 0.025), (305, 0.025), (320, -0.030), (1010, -0.030)]
+
+
+def level_pwl(points):
+    return " ".join(f"{time}n {value:g}" for time, value in points)
+
+
+def write_levels(name, about, expectations, out_edges=(312e-9,), envelope=LEVEL_ENVELOPE, skip_input=False,
+                 carrier_line="set carrier_v = 2e9"):
+    out_levels = [OUT_HIGH * (index % 2) for index in range(len(out_edges) + 1)]
+    body = [f"venvelope envelope 0 pwl({level_pwl(envelope)})",
+            "binput carrier 0 v = v(envelope) * sin(2 * 3.14159265 * 2e9 * time)",
+            f"vdiff d 0 pwl({level_pwl(LEVEL_DIFF)})",
+            "bdiff rippled 0 v = v(d) + 1m * sin(2 * 3.14159265 * 4e9 * time)",
+            f"vout out 0 pwl({step_pwl(list(out_edges), out_levels, 0.1e-9)})",
+            "", ".control", "set half_v = 0.6", carrier_line, "tran 10p 1010n 0 10p",
+            "let diff = v(rippled)"]
+    if not skip_input:
+        body.append("let input = v(carrier)")
+    body += ["source $ROOT/benches/comparator_dc_levels.ctl", ".endc", ".end"]
+    write_case(f"comparator_dc_levels_{name}", f"Level case: {about}", expectations, body)
+
+
+LEVELS_FAILED = ["level10_mv <= -1000", "level40_mv >= 1000", "span_mv <= -1000"]
+
+write_levels("clean", "25 mV with the output low and -30 mV with it high", [
+    "carrier_10mv_peak_mv = 10 +- 0.01", "carrier_40mv_peak_mv = 40 +- 0.04", "level10_mv = 25 +- 0.01",
+    "level40_mv = -30 +- 0.01", "span_mv = 55 +- 0.02"])
+
+write_levels("toggle_at_10mv", "a 5 ns pulse on the output at 10 mV", [
+    "level10_mv <= -1000", "level40_mv = -30 +- 0.01", "span_mv <= -1000"],
+    out_edges=(150e-9, 155e-9, 312e-9))
+
+write_levels("stays_low", "the output never rises", [
+    "level10_mv = 25 +- 0.01", "level40_mv >= 1000", "span_mv <= -1000"], out_edges=(2000e-9,))
+
+write_levels("late_rise", "the output rises 150 ns into the 40 mV stretch", [
+    "level10_mv = 25 +- 0.01", "level40_mv >= 1000", "span_mv <= -1000"], out_edges=(458e-9,))
+
+write_levels("weak_carrier", "the 40 mV stretch carries 36 mV", [
+    "carrier_40mv_peak_mv = 36 +- 0.04", "level10_mv = 25 +- 0.01", "level40_mv >= 1000",
+    "span_mv <= -1000"], envelope=[(time, value * (0.9 if time >= 308 else 1)) for time, value in LEVEL_ENVELOPE])
+
+write_levels("missing_input", "no carrier vector", LEVELS_FAILED + [
+    "carrier_10mv_peak_mv <= -1000", "carrier_40mv_peak_mv <= -1000"], skip_input=True)
+
+write_levels("garbled_carrier", "the carrier frequency is a word, not a number", LEVELS_FAILED + [
+    "carrier_10mv_peak_mv <= -1000"], carrier_line="set carrier_v = carrier")
+
+
+# ratio cases
+def write_ratios(name, about, expectations, settings):
+    body = ["r1 a 0 1", "", ".control"] + list(settings)
+    body += ["source $ROOT/benches/comparator_dc_ratios.ctl", ".endc", ".end"]
+    write_case(f"comparator_dc_ratios_{name}", f"Ratio case: {about}", expectations, body)
+
+
+RATIOS_FAILED = ["hysteresis_noise_ratio <= -1000", "hysteresis_span_share <= -1000"]
+PLAIN = ["set hysteresis_v = 8", "set noise_v = 0.32", "set span_v = 64"]
+
+write_ratios("known", "8 mV of hysteresis, 0.32 mV of noise and a 64 mV span", [
+    "hysteresis_noise_ratio = 25 +- 0.001", "hysteresis_span_share = 0.125 +- 0.0001"], PLAIN)
+
+write_ratios("failed_noise", "the noise figure failed", RATIOS_FAILED, PLAIN[:1] + ["set noise_v = -1000"] + PLAIN[2:])
+
+write_ratios("failed_hysteresis", "the hysteresis figure failed", RATIOS_FAILED,
+             ["set hysteresis_v = -1000"] + PLAIN[1:])
+
+write_ratios("missing_span", "the span is not set", RATIOS_FAILED, PLAIN[:2])
+
+write_ratios("garbled_hysteresis", "the hysteresis is a word, not a number", RATIOS_FAILED,
+             ["set hysteresis_v = wide"] + PLAIN[1:])
+
+
+# chatter cases: two draws of 2400 ns, counted from 123 ns
+CHATTER_PERIOD = 2400e-9
+
+
+def chatter_edges(first=30e-9, draws=2, extra=()):
+    """Return output edges: the first rise, then a fall and a rise in each draw, plus extra times."""
+    times = [first]
+    for draw in range(draws):
+        start = 123e-9 + draw * CHATTER_PERIOD
+        times += [start + 600e-9, start + 1800e-9]
+    return sorted(times + list(extra))
+
+
+def write_chatter(name, about, expectations, out_line, half_line=f"set half_v = {RX_HIGH / 2}"):
+    write_case(f"chatter_count_{name}", f"Chatter count case: {about}", expectations, [
+        out_line,
+        "",
+        ".control",
+        half_line,
+        "set draws_v = 2",
+        f"set period_v = {CHATTER_PERIOD:g}",
+        "tran 1n 4.95u",
+        "source $ROOT/benches/chatter_count.ctl",
+        ".endc",
+        ".end",
+    ])
+
+
+# Each extra pulse is two edges. The worst draw comes first in one case and
+# last in the other.
+write_chatter("clean", "one rise at the start, one fall and one rise a draw", [
+    "extra_edges_1 = 0 +- 0", "extra_edges_2 = 0 +- 0", "extra_edges_total = 0 +- 0", "extra_edges_worst = 0 +- 0"],
+    f"vout out 0 pwl({pwl_rx(chatter_edges())})")
+
+write_chatter("worst_last", "one extra pulse in the first draw and two in the second", [
+    "extra_edges_1 = 2 +- 0", "extra_edges_2 = 4 +- 0", "extra_edges_total = 6 +- 0", "extra_edges_worst = 4 +- 0"],
+    f"vout out 0 pwl({pwl_rx(chatter_edges(extra=(800e-9, 805e-9, 3300e-9, 3302e-9, 3400e-9, 3401e-9)))})")
+
+write_chatter("worst_first", "two extra pulses in the first draw and one in the second", [
+    "extra_edges_1 = 4 +- 0", "extra_edges_2 = 2 +- 0", "extra_edges_total = 6 +- 0", "extra_edges_worst = 4 +- 0"],
+    f"vout out 0 pwl({pwl_rx(chatter_edges(extra=(700e-9, 702e-9, 1000e-9, 1001e-9, 3300e-9, 3305e-9)))})")
+
+write_chatter("missed_fall", "the output stays high through the second draw", [
+    "extra_edges_1 = 0 +- 0", "extra_edges_2 = 2 +- 0", "extra_edges_worst = 2 +- 0"],
+    f"vout out 0 pwl({pwl_rx(chatter_edges(draws=1))})")
+
+write_chatter("late_start", "the first rise comes after 123 ns", [
+    "extra_edges_total >= 1000", "extra_edges_worst >= 1000"],
+    f"vout out 0 pwl({pwl_rx(chatter_edges(first=130e-9))})")
+
+write_chatter("missing_output", "no output node at all", [
+    "extra_edges_total >= 1000", "extra_edges_worst >= 1000"], "rout nothing 0 1k")
+
+write_chatter("garbled_threshold", "the output threshold is a word, not a number", [
+    "extra_edges_total >= 1000", "extra_edges_worst >= 1000"],
+    f"vout out 0 pwl({pwl_rx(chatter_edges())})", half_line="set half_v = half")

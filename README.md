@@ -74,7 +74,7 @@ The start is slowest at ss_cold (7.0 ns), where the release skew between the sta
 
 `model/` holds a real-number SystemVerilog model of the link, one module a file, which runs in Icarus Verilog. `tx_oscillator` keys the TX envelope: at `tx_on_ns` after the PWM edge it takes the seed `tx_seed_frac` and grows as a logistic with time constant `tx_grow_ns`, and at `tx_off_ns` after the falling edge it rings down with `tx_ring_ns`. `rx_tank` lags it by `rx_tank_ns` and scales it to `rx_amp_mv` at the rectifier input. `rx_rectifier` gives the weak-inversion law of two pairs on one tail, `swing * (I0(a/nUT) - I0(balance/nUT)) / (I0(a/nUT) + I0(balance/nUT))`, which saturates at the tail current for strong carriers, through a fast and a slow pole in parallel. `rx_comparator` switches at its two thresholds and delays each edge. Every parameter is a plusarg, and the model prints each one that it was given.
 
-The `model` bench (`tools/model_bench.py`, a command bench that simulates the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) fits these parameters at each corner in its own run folder. It runs `model/fit/tx_envelope.spice` (the whole link, one 70 ns burst at a 15 ps step) for the start, stop, carrier amplitude and tank lag, `benches/comparator_dc.spice` for the two thresholds by a DC sweep up and down, and `model/fit/rx_response.spice` (the RX driven through the coils at a fixed 25 ps step, with the carrier's frequency prewarped for the trapezoidal rule at that step, one 300 ns burst shaped like the fitted TX envelope, 140 ns off, then six carrier levels) for the rectifier curve, its poles and the comparator delays. Beside them it runs one 50% period of the link on transistors (`model/fit/link_period.spice`, paced like the `link` bench), then the model on the same period and on the self-checking testbench `model/link_model_tb.sv` (one period each at 30, 50 and 80% duty, each edge checked for delay, duty error, a missing or extra edge and an unknown output). It prints `delay_error_ns`, the larger difference on either edge, and `bench_failures`, and its log gives each ngspice run's CPU time. The fitting functions are tested on known signals by `tests/model_fit_test.py`, and the model and its testbench by `tests/model_test.sh` (19 cases in `tests/cases/model_*.params`, made by `tests/cases/make_model_cases.py`).
+The `model` bench (`tools/model_bench.py`, a command bench that simulates the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) fits these parameters at each corner in its own run folder. It runs `model/fit/tx_envelope.spice` (the whole link, one 70 ns burst at a 15 ps step) for the start, stop, carrier amplitude and tank lag, `benches/comparator_dc.spice` for the two thresholds, read on a ramp of the shift between `rect` and the comparator, down and back, and `model/fit/rx_response.spice` (the RX driven through the coils at a fixed 25 ps step, with the carrier's frequency prewarped for the trapezoidal rule at that step, one 300 ns burst shaped like the fitted TX envelope, 140 ns off, then six carrier levels) for the rectifier curve, its poles and the comparator delays. Beside them it runs one 50% period of the link on transistors (`model/fit/link_period.spice`, paced like the `link` bench), then the model on the same period and on the self-checking testbench `model/link_model_tb.sv` (one period each at 30, 50 and 80% duty, each edge checked for delay, duty error, a missing or extra edge and an unknown output). It prints `delay_error_ns`, the larger difference on either edge, and `bench_failures`, and its log gives each ngspice run's CPU time. The fitting functions are tested on known signals by `tests/model_fit_test.py`, and the model and its testbench by `tests/model_test.sh` (19 cases in `tests/cases/model_*.params`, made by `tests/cases/make_model_cases.py`).
 
 The parameters below were fitted in the CI run on commit 9048955.
 
