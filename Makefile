@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MODEL_SOURCES := $(wildcard model/*.sv)
 
 .PHONY: link model test coupler-test measure-test devices-test fit-test model-test model-records layout signoff pending crossed \
-	carrier-start mismatch-100 mismatch-hot plots kp-sweep comparator-thresholds link-reference carrier-phase
+	carrier-start mismatch-100 mismatch-hot chatter plots kp-sweep comparator-thresholds link-reference carrier-phase
 
 link: layout
 	@echo "link: simulating the whole link at tt (about 19 minutes on one core, silent until it ends)"
@@ -25,6 +25,11 @@ mismatch-100: layout
 
 mismatch-hot: layout
 	signoff sim $(CONFIG) rx_mismatch --corner ss_hot --samples 40 -j 3 --out build/signoff/mismatch_hot
+
+# ten seeded noise draws on a slow carrier ramp at tt and ss_hot, kept out of make test
+chatter:
+	@echo "chatter: ten ramps with seeded noise at tt and ss_hot (about 15 CPU minutes a corner)"
+	signoff sim records/chatter.toml chatter --corner tt,ss_hot -j 2 --out build/signoff/chatter | tee build/chatter.log
 
 # run every part even when one fails, then report them together
 test:

@@ -95,36 +95,74 @@ meas tran level40 avg diff from=50n to=60n
 let level10 = -1
 meas tran level10 avg diff from=130n to=140n
 
-* Trip points
+* Trip points and the split's step
 * The ramp must make out rise once and fall once. Each trip is the
-* difference averaged over 1 ns around the edge, which takes out the ripple
-* at twice the carrier. Read on the moving ramp, each lags the static trip
-* by the comparator's delay, so both margins read that much low.
+* difference averaged over the nanosecond that ends 0.5 ns before the edge,
+* which takes out the ripple at twice the carrier and leaves out the step
+* that the replica split makes at the edge. Read on the moving ramp, each
+* lags the static trip by the comparator's delay, so both margins read that
+* much low. The step is the change from just before the edge to 12 ns
+* after it, less the ramp's own change over that time, taken from the
+* 13 ns before the edge.
 let trip_rise = -1
 let trip_fall = 1
+let step_rise = 1
+let step_fall = -1
 if (readable eq 1) and (ramp_rises eq 1) and (ramp_falls eq 1) and (ramp_fall gt ramp_rise)
-  let from = ramp_rise - 0.5n
-  let to = ramp_rise + 0.5n
+  let from = ramp_rise - 1.5n
+  let to = ramp_rise - 0.5n
   meas tran trip_rise avg diff from=$&from to=$&to
-  let from = ramp_fall - 0.5n
-  let to = ramp_fall + 0.5n
+  let from = ramp_rise - 14.5n
+  let to = ramp_rise - 13.5n
+  let before = 1
+  meas tran before avg diff from=$&from to=$&to
+  let from = ramp_rise + 11.5n
+  let to = ramp_rise + 12.5n
+  let after = 1
+  meas tran after avg diff from=$&from to=$&to
+  let step_rise = (after - trip_rise) - (trip_rise - before)
+  let from = ramp_fall - 1.5n
+  let to = ramp_fall - 0.5n
   meas tran trip_fall avg diff from=$&from to=$&to
+  let from = ramp_fall - 14.5n
+  let to = ramp_fall - 13.5n
+  let before = -1
+  meas tran before avg diff from=$&from to=$&to
+  let from = ramp_fall + 11.5n
+  let to = ramp_fall + 12.5n
+  let after = -1
+  meas tran after avg diff from=$&from to=$&to
+  let step_fall = (after - trip_fall) - (trip_fall - before)
 end
 let trip_rise_mv = 1000 * trip_rise
 let trip_fall_mv = 1000 * trip_fall
+let hysteresis_mv = 500 * (step_fall - step_rise)
 echo "trip_rise_mv = $&trip_rise_mv"
 echo "trip_fall_mv = $&trip_fall_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 
 * Margins in mV
-* margin_40mv_mv is how far the 40 mV level lies beyond the rising trip,
-* margin_10mv_mv how far the lower of the idle and 10 mV levels stays short
-* of the falling trip, and margin_idle_mv the same for the idle level alone.
-let margin40 = 1000 * (trip_rise - level40)
-let margin10 = 1000 * (level10 - trip_fall)
+* Every level and trip is brought to the output-low state of the split
+* before it is compared, so the hysteresis is taken out of both margins.
+* The 40 mV level is read with the output high, so the rising edge's step is
+* taken back out of it. The falling trip is read with the output high, so
+* the falling edge's step is added to it. margin_40mv_mv is how far the
+* 40 mV level lies beyond the rising trip, margin_10mv_mv how far the lower
+* of the idle and 10 mV levels stays short of the falling trip, and
+* margin_idle_mv the same for the idle level alone. A step of the wrong
+* sign, which the split never makes, fails every margin.
+let fall_low = trip_fall + step_fall
+let margin40 = 1000 * (trip_rise - level40 + step_rise)
+let margin10 = 1000 * (level10 - fall_low)
 if idle lt level10
-  let margin10 = 1000 * (idle - trip_fall)
+  let margin10 = 1000 * (idle - fall_low)
 end
-let margin_idle = 1000 * (idle - trip_fall)
+let margin_idle = 1000 * (idle - fall_low)
+if (step_rise gt 0) or (step_fall lt 0)
+  let margin40 = -1000
+  let margin10 = -1000
+  let margin_idle = -1000
+end
 echo "margin_40mv_mv = $&margin40"
 echo "margin_10mv_mv = $&margin10"
 echo "margin_idle_mv = $&margin_idle"
