@@ -76,8 +76,15 @@ xi2p out stage_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 
 * Decision for the threshold split
 * stage_b and this inverse of it drive the rectifier's split and kick
-* switches, both full swing, so exactly one switch of each pair conducts.
+* switches. A weak inverter back onto stage_b latches the pair, so both
+* switch within a fraction of a nanosecond however slowly stage crosses.
+* Without it, a slow crossing left both near mid-rail for 5 ns, the kick
+* nodes moved out of step and the replica gates dipped together, which
+* pushed rect - ref back and put a 2.5 ns glitch on the falling edge at
+* ss_hot.
 xi3n decision stage_b grx grx sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi3p decision stage_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi4n stage_b decision grx grx sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi4p stage_b decision vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends rx_comparator

@@ -85,10 +85,18 @@ xsnl split_n decision split_n_lo grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=
 xrkp split_p ibias grx rppd w=0.5u l=36u b=5
 xrkn split_n split_n_hi grx rppd w=0.5u l=36u b=5
 
+* Kick reference
+* The kick switches draw their high level from this filtered copy of
+* ibias. While the decision crosses mid-rail both switches of a pair
+* conduct, and taken straight from ibias that pulled the bias down by 17 mV
+* at ss_hot and put a 2.5 ns glitch on a slow falling edge.
+xrkr ibias kick_ref grx rppd w=0.5u l=36u b=5
+xckr kick_ref grx cap_cmim w=40u l=40u
+
 * Kick switches
-xkph kick_p decision_b ibias grx sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkph kick_p decision_b kick_ref grx sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkpl kick_p decision grx grx sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xknh kick_n decision ibias grx sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xknh kick_n decision kick_ref grx sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xknl kick_n decision_b grx grx sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Tail current share from vdd
