@@ -394,15 +394,98 @@ The burst count's readability check never fired
    ngspice reads ``>`` inside ``let`` as output redirection. The script uses
    ``gt`` and ``ge``, and a known-answer case now feeds it a missing input.
 
-Two of 40 samples fail at ss_hot
-   The nominal margins at ss_hot are about 4 mV against a sigma near 2 mV,
-   and the recorded 40-sample run at ss_hot has one sample that misses every
-   40 mV burst and one that toggles at 10 mV (``doc/mismatch.rst``). The
-   specification's mismatch rows are at ss_cold, where 100 samples pass.
-   The comparator's preamplifier gain of 3 to 5 lets its latch pair add
-   about as much offset as the rectifier pairs. A larger latch pair, more
-   preamplifier gain or larger pair devices would each help, and each
-   changes the layout. This is open.
+Two of 40 samples failed at ss_hot
+   With the pairs' gates driven against a common source, the nominal
+   margins at ss_hot were about 4 mV against a sigma near 2 mV, and the
+   recorded 40-sample run at ss_hot had one sample that missed every 40 mV
+   burst and one that toggled at 10 mV. The response to the carrier falls
+   as 1/T^2 in weak inversion, so the span of ``rect - ref`` between the
+   10 mV and 40 mV carriers was 8 mV at ss_hot against 20 mV at ss_cold,
+   while the offsets stay. Each rectifier device now takes one coil end on
+   its gate and the other on its source. In weak inversion the source
+   counts n times the gate, so the response is about five times larger for
+   the same devices and no extra current. The span at ss_hot is now about
+   47 mV (schematic, split held in each state).
+
+The comparator had no hysteresis, so noise chattered the output
+   A carrier that passed slowly through the threshold gave 2 to 6 extra
+   output edges with seeded noise of the size that ``.noise`` gives. The
+   replica split now switches with the output between 5.0% and 4.3% of the
+   bias diode's voltage, so the hysteresis is a fixed carrier step (about
+   29 mV rising and 25 mV falling at every corner) and scales with the
+   response at every temperature. A capacitive kick carries the step to the
+   replica gates at once, because their 200 ns gate networks would
+   otherwise delay it. The split then holds within 0.3 mV of its step for
+   100 ns at tt (schematic), because the kick is sized to the ladder's share.
+
+One split switch was driven from an analog node
+   The first cut drove the output-high switches from the comparator's
+   ``stage`` node. The operating point then settled with ``stage`` at
+   0.68 V, both switches of a pair off and ``out`` high at idle. Both switch
+   gates now come from full-swing logic (``stage_b`` and an inverter).
+
+A floating split gave a third operating point
+   With both switches of a pair off, the split node floats, and at ss_cold
+   the operating point settled with ``out`` high and ``rect - ref`` at
+   -0.3 mV with no carrier. A ``.nodeset`` or ``.ic`` on ``out`` did not move
+   it. A keeper now holds each split node at its output-low tap. The first
+   keepers were weak NMOS devices, which do not conduct below a ``vdd`` of
+   about 1 V, so on a slow power-up the replica gates fell up to 210 mV
+   below the signal gates and ``out`` went high (review row R42). The
+   keepers are now 114 kohm rppd resistors, which leave the output-high
+   split within 0.1 mV of its tap.
+
+A slow falling crossing glitched the output at ss_hot
+   On the hysteresis bench's slow ramp (2 mV/us near the trip) the
+   comparator's ``stage`` node sat near mid-rail, ``decision`` and
+   ``decision_b`` both stayed near 0.6 V for about 5 ns, and both kick
+   switches of each pair conducted. The kick nodes then moved out of step,
+   because a pull-down to ``grx`` is much stronger than an NMOS passing
+   0.4 V, so at the falling edge both replica gates dipped together and
+   ``rect - ref`` fell by 1.3 mV. The output fell to 0.43 V, came back high
+   for 168 ns and only then fell for good. The kick switches also drew
+   ``ibias`` down by 17 mV while both conducted. A weak inverter from
+   ``decision`` back onto ``stage_b`` now latches the pair, so both switch
+   within a fraction of a nanosecond, and the kicks draw their high level
+   from a filtered copy of ``ibias`` (114 kohm and 2.4 pF).
+
+The source-driven pair loaded and detuned the tank
+   The first cut of the gate-to-source drive, with the six-unit tail,
+   brought the carrier at the rectifier input down from 50.1 to 33.8 mV at
+   ss_hot and from 62 to 42 mV at tt (schematic core, carrier bench). Two
+   causes were found. The signal pair draws its tail current from the coil
+   ends, and the pair's gate to source capacitance now sits across the
+   coil, which put the loaded tank near 1.8 GHz with the old 0.35 pF load
+   estimate. The tail is now three units and the load estimate 0.5 pF, and
+   the carrier reads 60.2 mV at tt and 48.7 mV at ss_hot on the schematic
+   core. The loads went from 10.7 to 20 kohm to keep the span.
+
+The comparator sets most of the offset at 125 C
+   Forty samples at ss_hot (schematic, MOS mismatch only) gave a margin
+   sigma of about 2.2 mV. Runs with the mismatch turned off per device
+   (``mm_ok=0``, 20 samples each) put about 1.2 mV on the rectifier and
+   2.3 mV on the comparator, whose decision stage and loads are 1 to 2 um^2
+   devices behind a preamplifier gain of about 3. A decision stage of twice
+   the width cut its share but added 1.7 ns to each edge at ss_hot, which
+   the ramp in the mismatch bench reads as lost margin, so it was not kept.
+   The larger span of the gate-to-source drive is what carries the hot
+   corner.
+
+The extracted core is 5 ns slower than the schematic
+   At ss_hot the extracted core rose 18.3 ns after the carrier against
+   12.8 ns on the schematic. Removing the comparator's wiring capacitance
+   from the extracted netlist took 3.3 ns off the rise at tt, and the rest
+   is spread over the rectifier's nodes. The mismatch bench reads its trips
+   on a moving ramp, so each nanosecond costs margin, about 3.5 mV at
+   ss_hot in all.
+
+The mismatch margins carried the hysteresis
+   Averaged over the nanosecond around an output edge, each trip mixed the
+   levels before and after the split's step, and the 40 mV level was read
+   with the output high. The trips are now read over the nanosecond that
+   ends 0.5 ns before each edge, the step is read across each edge with the
+   ramp's own slope taken out, and each level is brought to the output-low
+   state before it is compared, so both margins are net of the hysteresis.
 
 RX core layout
 --------------
@@ -415,8 +498,7 @@ The coupling capacitors broke rule MIM.g
 
 LVS found ``ibias_rect`` open
    The decoupling capacitor's top plate carried the port label instead of a
-   wire to the net. Only a top plate whose net touches nothing else (``inp``
-   and ``inn``) is now labelled.
+   wire to the net. Every plate is now wired to its net's track.
 
 The wiring channel shorted nets through the guard ring
    The channel was placed before the lower band of devices and overlapped

@@ -5,7 +5,10 @@ The plan was reviewed against the specification before any circuit was drawn.
 Rows R10 to R18 come from a second reading of the plan against the first
 cut, and rows T1 to T8 from a review of the proposed TX start circuit, made
 before it was built. Rows R19 to R25 come from runs of the signed-off design
-beyond its benches, and R26 to R30 from a fresh review of their fixes.
+beyond its benches, and R26 to R30 from a fresh review of their fixes. Rows
+R31 to R41 come from a further round of runs and reviews of the plan, and
+R42 to R48 from a fresh review of the gate-to-source rectifier and the
+switched split, given the specification and the proposal.
 Each finding below was worked through by hand on a concrete case, and the
 architecture carries its fix. The last column names the test or run that
 covers it, as a command you can run from the project root. Commands marked
@@ -207,14 +210,16 @@ covers it, as a command you can run from the project root. Commands marked
      - Serious
      - Hysteresis made by switching the replica split, at least 5 times the
        rms noise at ``rect - ref``.
-     - Not built yet.
+     - ``hysteresis`` at every corner (``hysteresis_noise``, at least 5),
+       and the chatter record ``make chatter`` (``doc/chatter.rst``).
    * - R21
      - The receiver has about 2 sigma of mismatch margin at ss_hot, and 2 of
        40 samples fail.
      - Serious
      - An offset budget per contributor, and gain ahead of the offsets.
-     - Not built yet. ``make mismatch-hot`` records the present state
-       (``mismatch_ss_hot`` in ``signoff/pending``).
+     - The locked rows at ss_cold, and ``make mismatch-hot``
+       (``doc/mismatch.rst``). Each device is now driven gate to source by
+       the whole carrier, for about five times the response.
    * - R22
      - A ``vdd`` dip or a fast power-up moves the output with no carrier.
      - Serious
@@ -247,13 +252,16 @@ covers it, as a command you can run from the project root. Commands marked
      - Serious
      - The hysteresis in the rectifier's replica split, bounded by the noise
        below and a quarter of the span above.
-     - Not built yet.
+     - ``hysteresis`` at every corner (``hysteresis_noise`` and
+       ``hysteresis_span``), and the split's step in every ``rx_mismatch``
+       and ``core`` run.
    * - R27
      - Larger pairs or more preamplifier gain cannot give ss_hot 4 sigma.
      - Serious
      - Gain ahead of the offsets at the same reference point, and the budget
        on extracted figures.
-     - Not built yet.
+     - The offset and noise budget in ``doc/mismatch.rst``, the locked rows
+       at ss_cold and ``make mismatch-hot``, all on the extracted core.
    * - R28
      - ``ready`` rising during a burst or the fall delay cuts or starts an
        output pulse.
@@ -266,15 +274,145 @@ covers it, as a command you can run from the project root. Commands marked
      - Minor
      - A budget of 220 CPU minutes split by bench, with the 25 ps references,
        the ss_hot samples and the chatter run as make targets.
-     - ``bash .ci/run`` (CPU total), ``make link-reference`` and ``make
-       mismatch-hot``. The chatter run is not built yet.
+     - ``bash .ci/run`` (CPU total), ``make link-reference``, ``make
+       mismatch-hot`` and ``make chatter``.
    * - R30
      - A carrier gain stage moves the threshold with its gain spread and
        spends 3 to 8 mW.
      - Minor
      - The gain spread as a threshold term, its power in the budget, and the
        gate-to-source drive considered first.
+     - The gate-to-source drive was taken, so no gain stage spends power.
+       ``power`` at tt.
+   * - R31
+     - The falling delay grows with the pulse and the carrier (10.5 to
+       21.8 ns at ff_cold), so the 20 ns stretch and a 2 ns pulse-width
+       distortion are missed.
+     - Serious
+     - A bounded excursion of the rectifier past its threshold and a fast
+       return.
      - Not built yet.
+   * - R32
+     - The refitted model agrees only on its own period, not on single
+       pulses.
+     - Serious
+     - As R24, once the fall no longer depends on the pulse.
+     - Not built yet.
+   * - R33
+     - Two cores leave CI no room for the 30 to 50% spread of its own cost.
+     - Serious
+     - The whole of ``.ci/run`` within 150 CPU minutes by its printout, 220
+       at most.
+     - ``bash .ci/run`` (CPU total) and the README's CPU table.
+   * - R34
+     - Bounding the fall alone cannot give 2 ns of distortion at ff_cold.
+     - Serious
+     - A distortion budget per corner before the circuit changes.
+     - Not built yet.
+   * - R35
+     - A supply-events bench with PWM through whole ramps would cost more
+       than the rest of CI.
+     - Serious
+     - Short carrier bursts only near each ``ready`` edge, dip and step.
+     - Not built yet.
+   * - R36
+     - The hysteresis cannot be read on the comparator alone, whose own DC
+       sweep finds none.
+     - Serious
+     - Both trips read with the rectifier's split switching, and the noise
+       at ``rect - ref``.
+     - ``hysteresis`` at every corner.
+   * - R37
+     - A ``vdd`` step inside the range holds the output high 240 to 600 ns
+       after the PWM falls, or cuts a pulse at ss_hot.
+     - Serious
+     - Signal and replica paths that see the supply alike.
+     - Not built yet.
+   * - R38
+     - The tail's share from ``vdd`` and unequal gate networks turn a
+       240 mV step into 2 to 3 mV of ``rect - ref`` for hundreds of ns.
+     - Serious
+     - A bias that a ``vdd`` step does not move, or stiff taps.
+     - Not built yet.
+   * - R39
+     - A 40 ns window counts a 12 ns late edge as right.
+     - Serious
+     - Each edge's shift against the unstepped pulse, at most 2 ns.
+     - Not built yet.
+   * - R40
+     - Step cases with a carrier at every corner do not fit the CPU budget.
+     - Minor
+     - Step responses read on the hysteresis bench's stand-in.
+     - Not built yet.
+   * - R41
+     - Between the hold threshold and 1.08 V a drop moves ``rect - ref`` by
+       3.5 to 5.5 mV at ss_hot.
+     - Serious
+     - The receiver decodes down to the hold threshold.
+     - Not built yet.
+   * - R42
+     - The split and kick switches and the first keepers are NMOS devices
+       that pass the 0.4 V taps only with ``vdd`` above about 1 V. On a 5 us
+       power-up ``out`` went high at 0.55 V of ``vdd`` and stayed high to
+       1.05 V at tt, and a 100 ns ramp gave false pulses of 11 and 2 ns.
+     - Serious
+     - Keepers of 114 kohm rppd hold each split at its output-low tap. The
+       output is held low while ``vdd`` is low by the supply monitor
+       (R22), which is not built yet.
+     - ``startup`` at every corner. The ramps with ``out`` held low belong
+       to ``supply_events``, not built yet.
+   * - R43
+     - With the old 0.35 pF load estimate the loaded RX tank resonated at
+       1.71 to 1.79 GHz against a 1.985 GHz carrier, so 22 to 36% of the
+       carrier was lost, and the core took 8% of the tank's resistance.
+     - Serious
+     - The load estimate set to 0.5 pF from AC runs of the loaded tank and
+       from the carrier bench at tt and ss_hot.
+     - ``carrier_amplitude`` at every corner on the extracted core.
+   * - R44
+     - The comparator has no hysteresis of its own, so ``rect - ref`` just
+       before any output edge is the comparator's trip whatever the split
+       does, and a trip difference read on a moving ramp is lag. A DC
+       sweep cannot see the kick.
+     - Serious
+     - The DC sweep reads the split in ``rect - ref`` units through a
+       stand-in shift between the rectifier and the comparator. Every
+       ``rx_mismatch`` and ``core`` run reads the split's step across both
+       ramp edges and takes it out of the margins.
+     - ``hysteresis`` and ``core`` at every corner, and ``rx_mismatch``. The
+       planted fault ``tests/faults/rx_split_swapped.patch`` swaps the
+       p-side split's switch gates and must fail ``hysteresis_noise``.
+   * - R45
+     - A sample with two 160 ns ramps needs 1 to 2 CPU minutes, so 40
+       samples at each slow corner would not fit CI.
+     - Minor
+     - Only the locked 40 samples at ss_cold run in CI. The ss_hot samples
+       are the record ``make mismatch-hot``.
+     - The CPU table of the README.
+   * - R46
+     - A 120 mV carrier at tt lifts the tap by up to 93 mV, which only the
+       tail can pull back, so the fall takes 21 ns.
+     - Minor
+     - The tap capacitor was removed. The excursion is to be bounded with
+       R31.
+     - Not built yet (R31).
+   * - R47
+     - The split is a share of ``ibias``, which follows ``vdd`` through the
+       tail resistor, so the rising threshold moves from about 30 to 32 mV
+       between 1.08 and 1.32 V at ss_hot, and a 150 ns step drops
+       ``rect - ref`` at 10 mV from 22 to 11.7 mV.
+     - Serious
+     - A bias that a ``vdd`` step does not move (R38).
+     - Not built yet (R37, R38).
+   * - R48
+     - The first budget used single-device sigmas for the comparator's
+       pairs and left out the rppd loads, which the kit's mismatch library
+       covers (about 0.76 mV at the threshold).
+     - Minor
+     - The budget in ``doc/mismatch.rst`` uses pair sigmas and the loads,
+       and the mismatch runs load the kit's resistor and capacitor
+       mismatch.
+     - ``make mismatch-hot`` against the budget.
    * - T1
      - The proposed 300 um NMOS window switch of the PMOS stage is
        saturated over most of its swing and moves only 38 to 44% of the
