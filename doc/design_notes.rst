@@ -435,6 +435,18 @@ A floating split gave a third operating point
    keepers are now 114 kohm rppd resistors, which leave the output-high
    split within 0.1 mV of its tap.
 
+The keepers let the replica gates lag on power-up
+   With 114 kohm keepers, a 5 us ramp of ``vdd`` from 0 V (no carrier,
+   schematic core) drove ``rect - ref`` down to -104 mV at tt and -176 mV at
+   ss_cold, and ``out`` stayed high from 0.55 V of ``vdd`` until 0.1 us after
+   the ramp at ss_cold. Below about 1 V neither split switch conducts, so
+   the replica gates charged their 10 pF coupling capacitors through the
+   keepers while the signal gates charged through 20 kohm. The keepers now
+   match the gate resistors, and ``rect - ref`` dips by at most 4 mV on the
+   same ramp. ``out`` still goes high while ``vdd`` is between about 0.3 and
+   0.8 V, where the comparator cannot decide, and holding it low there is
+   the supply monitor's task (R22 and R42 in ``doc/design_review.rst``).
+
 A slow falling crossing glitched the output at ss_hot
    On the hysteresis bench's slow ramp (2 mV/us near the trip) the
    comparator's ``stage`` node sat near mid-rail, ``decision`` and

@@ -74,16 +74,19 @@ xrld split_n_lo split_n_hi grx rppd w=2u l=7.2u b=0
 xrle split_n_hi grx grx rppd w=0.5u l=40.1u b=5
 
 * Split switches
-* NMOS alone passes the 0.4 V taps with the gate at vdd. The 114 kohm
-* keepers hold each split at its output-low tap while vdd is too low for
-* the switches, so an unpowered split never reads as a carrier, and they
-* remove a floating operating point with both switches off.
+* NMOS alone passes the 0.4 V taps with the gate at vdd. The keepers hold
+* each split at its output-low tap while vdd is too low for the switches,
+* and remove a floating operating point with both switches off. They match
+* the 20 kohm gate resistors, because on a 5 us power-up the replica gates
+* charge their coupling capacitors through them, and 114 kohm keepers let
+* them lag the signal gates by up to 100 mV, a false carrier. In the
+* output-high state they take about a tenth off the split's step.
 xsph split_p decision_b ibias grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xspl split_p decision split_p_lo grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsnh split_n decision_b split_n_hi grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsnl split_n decision split_n_lo grx sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrkp split_p ibias grx rppd w=0.5u l=36u b=5
-xrkn split_n split_n_hi grx rppd w=0.5u l=36u b=5
+xrkp split_p ibias grx rppd w=0.5u l=40u b=0
+xrkn split_n split_n_hi grx rppd w=0.5u l=40u b=0
 
 * Kick reference
 * The kick switches draw their high level from this filtered copy of

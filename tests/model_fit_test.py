@@ -127,11 +127,19 @@ with open(record, "w") as handle:
     for index in range(2000):
         handle.write(f"{index * 10e-12:.6e} 0 0 0 0\n")
 try:
-    bench.fit_rx(folder, {"cmp_up_mv": 0.2, "cmp_dn_mv": 0.2}, 1.2)
+    bench.fit_rx(folder, {"cmp_up_mv": 0.2, "cmp_dn_mv": 0.2}, 1.2, 5.0)
     message = "no error"
 except fit.FitError as error:
     message = str(error)
 check("RX record at 10 ps", "25 ps step" in message, message)
+
+# Split correction: the high-state stretch comes down by the hysteresis
+low = bench.split_low_state([5, 5, 8, 8, 6], [0, 0, 1.2, 1.2, 0], 0.6, 3.0)
+check("split to the low state", np.allclose(low, [5, 5, 5, 5, 6]), f"{low}")
+low = bench.split_low_state([9, 4], [1.2, 0], 0.6, 2.0)
+check("split, high first", np.allclose(low, [7, 4]), f"{low}")
+check("split, short output", raises(bench.split_low_state, [5, 5], [0], 0.6, 3.0))
+check("split, no hysteresis", raises(bench.split_low_state, [5, 5], [0, 0], 0.6, -1000.0))
 
 failed = results.count(False)
 print(f"model-fit-test: {len(results) - failed} passed, {failed} failed")

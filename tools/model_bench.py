@@ -143,13 +143,24 @@ def fit_tx(folder):
 
 # windows of rx_response.spice in ns: rest, the burst, and the settled levels
 RX_REST = (0, 6)
-RX_BURST = (7, 307)
-RX_QUIET = (307, 447)
-RX_LEVELS = [RX_REST, (286, 306)] + [(stop - 12, stop) for stop in range(478, 639, 32)]
+RX_BURST = (7, 1007)
+RX_QUIET = (1007, 1147)
+RX_LEVELS = [RX_REST, (986, 1006)] + [(stop - 12, stop) for stop in range(1178, 1339, 32)]
 RX_STEP = 25e-12
 
 
-def fit_rx(folder, thresholds, vdd):
+def split_low_state(delta, out, out_level, hysteresis):
+    """Return delta (mV) in the split's output-low state, the only one the model's rectifier has.
+
+    While out is high the narrower split lifts ref - rect by the hysteresis.
+    """
+    delta, out = np.asarray(delta, dtype=float), np.asarray(out, dtype=float)
+    if delta.shape != out.shape or not np.isfinite(hysteresis) or hysteresis <= 0:
+        raise fit.FitError("the split correction needs delta and out of one length and a positive hysteresis")
+    return delta - hysteresis * (out > out_level)
+
+
+def fit_rx(folder, thresholds, vdd, hysteresis):
     table = fit.read_table(os.path.join(folder, "rx_response.txt"),
                            ["v(level)", "rx", "delta", "v(out)"])
     t = table["time"]
@@ -163,7 +174,9 @@ def fit_rx(folder, thresholds, vdd):
     ghz = fit.carrier_frequency(t, table["rx"], (RX_BURST[1] - 100) * 1e-9,
                                 (RX_BURST[1] - 1) * 1e-9) / 1e9
     grid, rx_env = fit.envelope(t, table["rx"], 1e-9 / ghz)
-    delta = np.interp(grid, t, table["delta"]) * 1e3
+
+    delta = split_low_state(np.interp(grid, t, table["delta"]) * 1e3,
+                            np.interp(grid, t, table["v(out)"]), vdd / 2, hysteresis)
     amplitude = [fit.settled(grid, rx_env, a * 1e-9, b * 1e-9) * 1e3 for a, b in RX_LEVELS]
     response = [fit.settled(grid, delta, a * 1e-9, b * 1e-9) for a, b in RX_LEVELS]
     nut, balance, swing = fit.fit_rectifier(amplitude, response)
@@ -174,18 +187,17 @@ def fit_rx(folder, thresholds, vdd):
     static = fit.rectifier_static(rx_env[steps] * 1e3, nut, balance, swing, offset)
     fast, slow, share = fit.fit_two_lags(grid[steps], static, delta[steps])
 
-    # comparator delays after the fitted rectifier crosses each threshold
-    # Timing from the fitted curve rather than the circuit's own output puts
-    # what the two poles miss at the crossing into the delays, so the model
-    # keeps the burst's output edges.
-    fitted = ((1 - share) * fit.lag(grid[steps], static, fast)
-              + share * fit.lag(grid[steps], static, slow))
+    # comparator delays after the circuit's own delta crosses each threshold
+    # Timing from the fitted curve put the two poles' error at the crossing
+    # into the delays, and once the split gave the receiver hysteresis that
+    # error differed between this burst and the link's period by up to 6 ns.
     burst_time = grid[steps]
+    burst_delta = delta[steps]
     out_level = vdd / 2
     up = (burst_time >= RX_BURST[0] * 1e-9) & (burst_time < RX_BURST[1] * 1e-9)
     down = (burst_time >= RX_QUIET[0] * 1e-9) & (burst_time < RX_QUIET[1] * 1e-9)
-    crossed_up = fit.crossings(burst_time[up], fitted[up], thresholds["cmp_up_mv"], +1)
-    crossed_dn = fit.crossings(burst_time[down], fitted[down], thresholds["cmp_dn_mv"], -1)
+    crossed_up = fit.crossings(burst_time[up], burst_delta[up], thresholds["cmp_up_mv"], +1)
+    crossed_dn = fit.crossings(burst_time[down], burst_delta[down], thresholds["cmp_dn_mv"], -1)
     out_rise = fit.crossings(t, table["v(out)"], out_level, +1)
     out_fall = fit.crossings(t, table["v(out)"], out_level, -1)
     if len(crossed_dn) == 0 or len(crossed_up) == 0:
@@ -269,7 +281,13 @@ def main():
 
     comparator_job = start(os.path.join(ROOT, "benches", "comparator_dc.spice"), folder)
     finish(comparator_job)
-    thresholds = read_figures(folder, "comparator_dc", ["cmp_up_mv", "cmp_dn_mv"])
+    thresholds = read_figures(folder, "comparator_dc", ["cmp_up_mv", "cmp_dn_mv", "hysteresis_mv"])
+
+    # move the split's hysteresis into the model comparator's falling threshold
+    hysteresis = thresholds.pop("hysteresis_mv")
+    if not 0 < hysteresis < 100:
+        raise fit.FitError(f"comparator_dc read no hysteresis ({hysteresis:g} mV)")
+    thresholds["cmp_dn_mv"] -= hysteresis
 
     rx_job = start(os.path.join(fits, "rx_response.spice"), folder,
                    {"fit_ghz": tx["carrier_ghz"],
@@ -278,7 +296,7 @@ def main():
                     "fit_ring": tx["tx_ring_ns"] * 1e-9,
                     "fit_step": RX_STEP})
     finish(rx_job)
-    rx = fit_rx(folder, thresholds, vdd)
+    rx = fit_rx(folder, thresholds, vdd, hysteresis)
     levels = rx.pop("rect_levels")
     log("rectifier levels (mV in, mV out): "
         + ", ".join(f"{a:.1f}:{d:.2f}" for a, d in levels))

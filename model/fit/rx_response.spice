@@ -27,15 +27,16 @@ rdd vdd_s vdd 0.5
 vload load 0 {vdd}
 
 * carrier level, a share of fit_drive_v
-* From rest, one 300 ns burst at the link's level, which grows and rings down
-* as the fitted TX does, for the rectifier's time constants and the
-* comparator's delays, then 140 ns off for the slow tail. Then six rising
-* levels of 32 ns each for the rectifier's gain, which come last because
-* strong levels leave a slow tail on the rectifier output.
-bburst burst 0 v = time < 7n ? 0 : (time < 307n ? 1 / (1 + 19 * exp(-(time - 7n) / fit_grow))
-+ : exp(-(time - 307n) / fit_ring))
-vstairs stairs 0 pwl(0 0 447n 0 448n 0.3 479n 0.3 480n 0.6 511n 0.6 512n 1.0 543n 1.0
-+ 544n 1.3 575n 1.3 576n 1.7 607n 1.7 608n 2.2 639n 2.2)
+* From rest, one 1 us burst at the link's level, as long as the 50% period
+* that the model is compared on, which grows and rings down as the fitted TX
+* does, for the rectifier's time constants and the comparator's delays, then
+* 140 ns off for the slow tail. Then six rising levels of 32 ns each for the
+* rectifier's gain, which come last because strong levels leave a slow tail
+* on the rectifier output.
+bburst burst 0 v = time < 7n ? 0 : (time < 1007n ? 1 / (1 + 19 * exp(-(time - 7n) / fit_grow))
++ : exp(-(time - 1007n) / fit_ring))
+vstairs stairs 0 pwl(0 0 1147n 0 1148n 0.3 1179n 0.3 1180n 0.6 1211n 0.6 1212n 1.0 1243n 1.0
++ 1244n 1.3 1275n 1.3 1276n 1.7 1307n 1.7 1308n 2.2 1339n 2.2)
 blevel level 0 v = v(burst) + v(stairs)
 
 * drive the three TX coils in phase, as the stack does
@@ -60,7 +61,7 @@ cload out 0 50f
 
 .control
 save v(level) v(rp) v(rn) v(xrx.xcore.rect) v(xrx.xcore.ref) v(out)
-tran 25p 639n
+tran 25p 1339n
 let rx = v(rp) - v(rn)
 let delta = v(xrx.xcore.ref) - v(xrx.xcore.rect)
 set wr_singlescale
