@@ -187,17 +187,19 @@ def fit_rx(folder, thresholds, vdd, hysteresis):
     static = fit.rectifier_static(rx_env[steps] * 1e3, nut, balance, swing, offset)
     fast, slow, share = fit.fit_two_lags(grid[steps], static, delta[steps])
 
-    # comparator delays after the circuit's own delta crosses each threshold
-    # Timing from the fitted curve put the two poles' error at the crossing
-    # into the delays, and once the split gave the receiver hysteresis that
-    # error differed between this burst and the link's period by up to 6 ns.
+    # comparator delays after the fitted rectifier crosses each threshold
+    # Timing from the fitted curve rather than the circuit's own output puts
+    # what the two poles miss at the crossing into the delays, so the model
+    # keeps the burst's output edges. The burst is as long as the compared
+    # period's, because the miss grows with the burst.
+    fitted = ((1 - share) * fit.lag(grid[steps], static, fast)
+              + share * fit.lag(grid[steps], static, slow))
     burst_time = grid[steps]
-    burst_delta = delta[steps]
     out_level = vdd / 2
     up = (burst_time >= RX_BURST[0] * 1e-9) & (burst_time < RX_BURST[1] * 1e-9)
     down = (burst_time >= RX_QUIET[0] * 1e-9) & (burst_time < RX_QUIET[1] * 1e-9)
-    crossed_up = fit.crossings(burst_time[up], burst_delta[up], thresholds["cmp_up_mv"], +1)
-    crossed_dn = fit.crossings(burst_time[down], burst_delta[down], thresholds["cmp_dn_mv"], -1)
+    crossed_up = fit.crossings(burst_time[up], fitted[up], thresholds["cmp_up_mv"], +1)
+    crossed_dn = fit.crossings(burst_time[down], fitted[down], thresholds["cmp_dn_mv"], -1)
     out_rise = fit.crossings(t, table["v(out)"], out_level, +1)
     out_fall = fit.crossings(t, table["v(out)"], out_level, -1)
     if len(crossed_dn) == 0 or len(crossed_up) == 0:
