@@ -10,12 +10,14 @@ RX chatter with noise
 * in transient, so the noise is two seeded trrandom currents sized to the
 * rms of rect - ref that .noise gives at idle in this deck. It is an
 * estimate from .noise, not a transient noise simulation.
-* Gear at reltol=1e-3, because the trapezoidal rule stopped on a timestep
-* too small 18 us into the run, at a corner of the noise.
-.options method=gear reltol=1e-3
+.options method=trap reltol=1e-3
 .param max_step = {0.1 / (rx_tune_ghz * 1e9)}
 .param draws = 10
-.param noise_step = 1n
+* The noise steps every 0.9731 ns, off the envelope's grid. At 1 ns ngspice
+* stopped on a timestep too small at 18.023 us, where a repeated envelope
+* corner falls on the noise's grid, under the trapezoidal rule and gear
+* alike.
+.param noise_step = 0.9731n
 .param noise_amp = 1u
 
 * Supply through its bond wire
