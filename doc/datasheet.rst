@@ -36,125 +36,21 @@ so the three coil voltages add in the RX coil. In simulation they are ideal
 L, K and R elements (``spice/coupler.spice``), because the kit has no inductor
 model for ngspice.
 
-The RX coil is resonated at the carrier by C_rx. The rectifier is a signal
-pair, whose gates are AC-coupled to the coil ends, and a replica pair on the
-same tail, whose gates sit about 8.5 mV above and below the same bias.
-Both pairs run in weak inversion, so the replica split sets a threshold that
-is a carrier amplitude at every temperature, placed between the 10 mV and
-40 mV responses. A carrier above it makes the signal pair draw more than the
-replica, and the hysteretic comparator then drives ``out`` high. A
-beta-multiplier with its own start-up circuit biases both blocks. The
-rectifier and the comparator form the drawn core, ``rx_core``.
-
-Pins and supplies
------------------
-
-The IP has two dies. The coil terminals connect each die to its coils in the
-package. You must keep ``gtx`` and ``grx`` apart, because they are the two
-sides of the isolation barrier.
-
-.. list-table:: Pins
-   :header-rows: 1
-   :widths: 12 10 10 68
-
-   * - Pin
-     - Direction
-     - Domain
-     - Description
-   * - ``pwm``
-     - input
-     - TX
-     - PWM input, CMOS levels between ``gtx`` and ``vtx``. The carrier runs
-       while it is high.
-   * - ``vtx``
-     - supply
-     - TX
-     - Stack, bias and logic supply of the TX die
-   * - ``gtx``
-     - ground
-     - TX
-     - TX ground
-   * - ``t1p``, ``t1n``
-     - analog
-     - TX
-     - Stage 1 drains, to the ends of coil 1
-   * - ``t1c``
-     - analog
-     - TX
-     - Centre tap of coil 1, node B of the stack
-   * - ``t2p``, ``t2n``
-     - analog
-     - TX
-     - Stage 2 drains, to the ends of coil 2
-   * - ``t2c``
-     - analog
-     - TX
-     - Centre tap of coil 2, node A of the stack
-   * - ``t3p``, ``t3n``
-     - analog
-     - TX
-     - Stage 3 drains, to the ends of coil 3
-   * - ``t3c``
-     - analog
-     - TX
-     - Centre tap of coil 3, joined to ``t2c`` on the die
-   * - ``rp``, ``rn``
-     - analog
-     - RX
-     - Ends of the RX coil, with C_rx across them and the rectifier input
-       between them
-   * - ``rc``
-     - analog
-     - RX
-     - Centre tap of the RX coil, strapped to ``grx`` on the die
-   * - ``vdd``
-     - supply
-     - RX
-     - RX supply
-   * - ``grx``
-     - ground
-     - RX
-     - RX ground
-   * - ``out``
-     - output
-     - RX
-     - Recovered PWM, CMOS levels between ``grx`` and ``vdd``. It is high
-       while a carrier is present.
-
-.. list-table:: Operating conditions
-   :header-rows: 1
-
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Unit
-   * - RX supply ``vdd``
-     - 1.08
-     - 1.20
-     - 1.32
-     - V
-   * - TX supply ``vtx``
-     - 1.08
-     - 1.14
-     - 1.20
-     - V
-   * - Temperature
-     - -40
-     - 27
-     - 125
-     - C
-   * - PWM frequency
-     -
-     - 0.5
-     -
-     - MHz
-
-The figures below were simulated with ``pwm`` driven by a kit buffer
-(``sg13g2_buf_1``) from a supply at ``vtx``, both supplies fed through
-0.5 ohm, and ``out`` loaded by a kit inverter and 50 fF. The benches tie
-``gtx`` and ``grx`` to one node, so no figure here covers a voltage between
-the two grounds.
+The RX coil is resonated at the carrier by C_rx, and its centre tap is the
+rectifier's common source. The rectifier is a signal pair and a replica pair
+on one tail, all four in weak inversion. Each signal device takes one coil
+end on its gate, through a coupling capacitor, and the other coil end on its
+source, so it sees the whole carrier from gate to source. The replica gates
+sit a share of the bias diode's voltage above and below the signal gates'
+bias, so the two pairs balance at a carrier amplitude that is the same at
+every temperature. A carrier above it makes the signal pair draw more than
+the replica, and the comparator drives ``out`` high. While ``out`` is high,
+the comparator's decision narrows the replica split, which lowers the
+threshold from about 29 mV to about 25 mV of carrier. This is the
+receiver's hysteresis, and it is made where the threshold is, so it is a
+fixed carrier step at every corner. A beta-multiplier with its own start-up
+circuit biases both blocks. The rectifier and the comparator form the drawn
+core, ``rx_core``.
 
 Electrical characteristics
 --------------------------
@@ -189,7 +85,7 @@ below. The typical value is the tt corner.
 The TX, the coupler and ``rx_bias`` are simulated from their schematics with
 estimated wire loads, and the RX core from its drawn layout with extracted
 capacitance. The source column says which applies. Every figure of the table
-below comes from one clean CI run (``bash .ci/run``) on commit 9048955,
+below comes from one clean CI run (``bash .ci/run``) on commit 7e564c1,
 except the oscillator drain peak, which comes from the ``carrier_wave`` run
 ``sheet_wave`` on commit 46662ff, before the kick finals were widened.
 
@@ -214,41 +110,41 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - TX schematic, RX extracted
      - ``link``
    * - Edge delay, rising
-     - 7.24
-     - 10.11
-     - 17.11
+     - 9.13
+     - 12.42
+     - 20.66
      - ns
      - 40
      - TX schematic, RX extracted
      - ``link``
    * - Edge delay, falling
-     - 18.98
-     - 19.81
-     - 21.77
+     - 23.87
+     - 25.84
+     - 26.38
      - ns
      - 40
      - TX schematic, RX extracted
      - ``link``
    * - Duty error at 30% duty
-     - 0.10
-     - 0.49
-     - 0.69
+     - 0.25
+     - 0.67
+     - 0.74
      - points
      - ±3
      - TX schematic, RX extracted
      - ``link``
    * - Duty error at 50% duty
-     - 0.09
-     - 0.48
-     - 0.73
+     - 0.28
+     - 0.67
+     - 0.76
      - points
      - ±3
      - TX schematic, RX extracted
      - ``link``
    * - Duty error at 80% duty
-     - 0.09
-     - 0.49
-     - 0.72
+     - 0.27
+     - 0.64
+     - 0.71
      - points
      - ±3
      - TX schematic, RX extracted
@@ -262,9 +158,9 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - TX schematic, RX extracted
      - ``link``
    * - Carrier at the loaded rectifier input, peak
-     - 50.1
-     - 62.1
-     - 70.2
+     - 51.3
+     - 59.4
+     - 64.3
      - mV
      - 40 min
      - TX schematic
@@ -272,7 +168,7 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
    * - Carrier frequency
      - 1.935
      - 1.975
-     - 2.036
+     - 2.032
      - GHz
      - 1.8 to 2.2
      - TX schematic
@@ -281,7 +177,7 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
        included
      - 1.145
      - 1.203
-     - 1.269
+     - 1.279
      - V
      - 1.32
      - TX schematic
@@ -296,57 +192,91 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - ``carrier_wave``
    * - Carrier start, PWM edge to half amplitude
      - 1.91
-     - 2.79
-     - 6.95
+     - 2.57
+     - 6.70
      - ns
      -
      - TX schematic
      - ``carrier``
    * - Carrier stop, PWM edge to last peak above 10%
-     - 2.07
-     - 2.29
-     - 2.77
+     - 1.98
+     - 2.23
+     - 2.69
      - ns
      -
      - TX schematic
      - ``carrier``
    * - Receiver delay, rising, from half carrier amplitude
-     - 8.93
-     - 11.13
-     - 14.00
+     - 12.18
+     - 14.78
+     - 17.83
      - ns
      -
      - RX extracted
      - ``core``
    * - Receiver delay, falling, from half carrier amplitude
-     - 8.73
-     - 11.05
-     - 14.36
+     - 13.67
+     - 16.49
+     - 21.36
      - ns
      -
      - RX extracted
      - ``core``
-   * - Margin at 40 mV carrier, no mismatch, on the rising trip (``rect - ref``)
-     - 3.33
-     - 6.49
-     - 10.89
+   * - Margin at 40 mV carrier, no mismatch, on the rising trip, net of the
+       split's step (``rect - ref``)
+     - 14.14
+     - 26.19
+     - 45.39
      - mV
      - above 0
      - RX extracted
      - ``core``
-   * - Margin at 10 mV carrier, no mismatch, on the falling trip (``rect - ref``)
-     - 2.33
-     - 4.58
-     - 7.76
+   * - Margin at 10 mV carrier, no mismatch, on the falling trip, net of the
+       split's step (``rect - ref``)
+     - 10.22
+     - 20.01
+     - 33.76
      - mV
      - above 0
      - RX extracted
      - ``core``
+   * - Hysteresis of ``rect - ref``, the split's step
+     - 6.46
+     - 11.14
+     - 17.42
+     - mV
+     -
+     - RX schematic (DC)
+     - ``hysteresis``
+   * - Noise of ``rect - ref``, rms, 1 kHz to 10 GHz, from ``.noise``
+     - 0.339
+     - 0.371
+     - 0.404
+     - mV
+     -
+     - RX schematic
+     - ``hysteresis``
+   * - Hysteresis over rms noise
+     - 17.6
+     - 30.0
+     - 44.2
+     -
+     - 5 min (own row)
+     - RX schematic
+     - ``hysteresis``
+   * - Hysteresis over the span from 10 mV to 40 mV carrier
+     - 0.111
+     - 0.136
+     - 0.152
+     -
+     - 0.25 max (own row)
+     - RX schematic
+     - ``hysteresis``
    * - RX bias settling, worst of a supply ramp, the zero-current state and
        a brown-out
-     - 0.092
-     - 0.100
-     - 0.113
+     - 0.090
+     - 0.101
+     - 0.112
      - us
      - 10
      - bias schematic, RX extracted
@@ -360,14 +290,16 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - bias schematic, RX extracted
      - ``bias_loop``
 
-The specification sets the power limit at tt only. The CI run read 4.51 mW
-at ss_cold and 7.39 mW at ff_hot.
+The specification sets the power limit at tt only. The CI run read 4.50 mW
+at ss_cold and 7.36 mW at ff_hot.
 
-The stretch goal of 20 ns on each edge is met on the rising edge at all five
-corners and on the falling edge at all but ff_cold (21.77 ns). The ``link``
-bench holds its step to about 48 ps or less where the carrier runs, and its delays
-agree within 0.14 ns at tt and 0.36 ns at ss_cold with the same deck at a
-25 ps maximum step (``doc/link_resolution.rst``). The peak drain-source
+The stretch goal of 20 ns on each edge is met on the rising edge at all but
+ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to
+26.38 ns). The ``link`` bench holds its step to about 48 ps or less where the
+carrier runs. On the earlier receiver its delays agreed within 0.14 ns at tt
+and 0.36 ns at ss_cold with the same deck at a 25 ps maximum step
+(``doc/link_resolution.rst``), and that comparison has not been repeated on
+the present one. The peak drain-source
 voltage is taken over all 97 MOS and 40 MIM instances of the TX, read out of
 the netlists. It falls at a burst's stop at the fast corners and depends on
 the carrier's phase there, so it reads between 1.248 and 1.276 V at ff_cold
@@ -376,9 +308,9 @@ fixed 10 ps run ``carrier_ref_ff_cold``).
 
 The receiver is untrimmed. Over 40 fixed-seed mismatch samples at ss_cold
 (``vdd`` at 1.08 V, -40 C) all 40 mV bursts are decoded and no 10 mV burst
-makes ``out`` toggle.
+makes ``out`` toggle. The margins are net of the split's step.
 
-.. list-table:: Mismatch at ss_cold, 40 samples, RX extracted (CI run on commit 9048955)
+.. list-table:: Mismatch at ss_cold, 40 samples, RX extracted (CI run on commit 7e564c1)
    :header-rows: 1
 
    * - Margin, in mV of ``rect - ref``
@@ -387,27 +319,30 @@ makes ``out`` toggle.
      - Least
      - Unit
    * - 40 mV carrier decoded, on the rising trip
-     - 9.13
-     - 2.84
-     - 1.57 (sample 3)
+     - 31.08
+     - 2.78
+     - 26.48 (sample 30)
      - mV
    * - 10 mV carrier rejected, on the falling trip
-     - 6.17
-     - 2.47
-     - 1.92 (sample 14)
+     - 29.03
+     - 2.16
+     - 25.12 (sample 14)
      - mV
    * - No carrier, on the falling trip
-     - 7.84
-     - 2.45
-     - 3.61 (sample 14)
+     - 39.63
+     - 2.21
+     - 35.63 (sample 14)
      - mV
 
 Each trip is read on a ramp of the carrier and lags it by the comparator's
-delay, so the margins read 1.2 to 2 mV low (``doc/mismatch.rst``).
+delay, so the margins read a few mV low (``doc/mismatch.rst``). At ss_hot,
+where the response is smallest, the record ``make mismatch-hot`` (run
+``mismatch_hot_final``) reads 14.38, 2.52 and 8.86 mV at 40 mV and 9.94,
+1.78 and 6.14 mV at 10 mV, with no sample failing.
 
-The drawn RX core measures 451.8 um by 201.5 um. It passed the kit's KLayout
+The drawn RX core measures 326.2 um by 337.0 um. It passed the kit's KLayout
 DRC with no error and matched its schematic in netgen in the CI run on commit
-9048955.
+7e564c1.
 
 The benches in the run column ran in that CI run through ``signoff run``. Each
 command below reruns one of them alone.
@@ -432,6 +367,9 @@ command below reruns one of them alone.
    * - ``rx_mismatch``
      - ``signoff sim signoff/ascent_bridge.toml rx_mismatch --corner ss_cold
        --samples 40 -j 3``
+   * - ``hysteresis``
+     - ``signoff sim signoff/ascent_bridge.toml hysteresis --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3``
    * - ``model``
      - ``signoff sim signoff/ascent_bridge.toml model --corner
        tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5``
@@ -445,9 +383,10 @@ Model figures
 
 The figures below come from the real-number model in ``model/``, whose
 parameters the ``model`` bench fits at each corner from block simulations.
-The parameters are from the CI run on commit 9048955, and the records from
-``make model-records`` on that run's parameters
-(``doc/model_records_CORNER.rst``). The transistor period is one 50% period
+The parameters are from the CI run on commit 7e564c1. The three record
+rows come from ``make model-records`` on the parameters of the CI run on
+commit 9048955 (``doc/model_records_CORNER.rst``), which describe the
+receiver before its hysteresis and have not been remade. The transistor period is one 50% period
 of the whole link, paced like the ``link`` bench, TX schematic and RX
 extracted.
 
@@ -463,37 +402,37 @@ extracted.
      - Source
      - Run
    * - Edge delay, rising, 30 to 80% duty
-     - 6.98
-     - 9.73
-     - 15.81
+     - 7.99
+     - 10.89
+     - 17.68
      - ns
      - model
      - ``model``
    * - Edge delay, falling, 30 to 80% duty
-     - 19.13
-     - 19.34
-     - 23.56
+     - 24.67
+     - 25.91
+     - 27.09
      - ns
      - model
      - ``model``
    * - Edge delay of one 50% period, rising
-     - 7.24
-     - 10.10
-     - 17.09
+     - 8.52
+     - 11.45
+     - 19.21
      - ns
      - TX schematic, RX extracted, paced
      - ``model``
    * - Edge delay of one 50% period, falling
-     - 18.88
-     - 19.39
-     - 21.63
+     - 23.73
+     - 24.90
+     - 25.98
      - ns
      - TX schematic, RX extracted, paced
      - ``model``
    * - Model against transistors, largest edge delay difference (limit 3 ns)
-     - 0.17
-     - 0.37
-     - 1.93
+     - 0.94
+     - 1.01
+     - 1.53
      - ns
      - model and transistors
      - ``model``
@@ -615,7 +554,7 @@ stage node to the logic rails at ``vtx`` and ``gtx``. It is read over every
 MOS and MIM of the TX. At the fast corners and tt it is a stage 1 window
 switch of the start circuit, whose n-well sits at ``vtx`` while its drain
 follows a stage 1 gate that dips about 70 mV below ``gtx`` at a burst's
-stop. Its peak is ``vtx`` plus that dip, 1.269 V at ff_hot, 51 mV under the
+stop. Its peak is ``vtx`` plus that dip, 1.279 V at ff_hot, 41 mV under the
 1.32 V limit, so ``vtx`` must not exceed 1.2 V. At ss_cold the peak is on
 the input inverter of the stage 3 drive (1.145 V), and at ss_hot on a kick
 driver of the timing chain (1.146 V). A NAND of the chain once saw 1.38 V at
@@ -715,14 +654,117 @@ the hold, return and kick capacitors, the decoupling, C_rx and the RX
 coupling capacitors. The rectifier pairs are 256 um² a device (192u/1.33u)
 to keep their random offset small against the threshold.
 
+Receiver threshold and hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver decides on ``rect - ref``, the difference between the signal
+pair's and the replica pair's load drops. Both pairs run in weak
+inversion, so the signal pair's current grows with the carrier as
+I0(a / n U_T), while the replica pair's grows with its split dV as
+cosh(dV / n U_T). Each signal device takes one coil end on its gate and the
+other on its source, so a device sees the whole carrier, and the source
+counts n times the gate. That makes the response about five times larger
+than with gates driven against a common source, at no extra current. The
+signal pair draws its share of the tail from the coil ends, which loads the
+RX tank, so the tail is held to three units of the bias diode's six.
+
+dV is a share of the bias diode's voltage, which stays within 0.42 to
+0.45 V at every corner, so the threshold is a carrier amplitude at every
+temperature. The split is 4.9% of that voltage while ``out`` is low and
+4.2% while it is high, which puts the carrier thresholds near 29 mV rising
+and 25 mV falling. The comparator's latched decision switches the split,
+and a capacitive kick carries the step to the replica gates at once,
+because their 200 ns gate networks would delay it. So the hysteresis lives
+where the threshold is: it is a fixed step of the carrier, and it scales
+with the response in ``rect - ref`` at every temperature. A hysteresis made
+in the comparator would be divided by a preamplifier gain that falls at
+125 C and would grow there past the release margin.
+
+.. list-table:: Hysteresis and noise (``hysteresis`` bench, CI run on commit 7e564c1, RX schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Rising trip, shift of ``rect`` (mV)
+     - -43.34
+     - -58.38
+     - -23.26
+     - -71.38
+     - -29.95
+   * - Falling trip, shift of ``rect`` (mV)
+     - -32.20
+     - -46.94
+     - -16.80
+     - -53.96
+     - -21.47
+   * - Hysteresis of ``rect - ref`` (mV)
+     - 6.46
+     - 11.14
+     - 17.42
+     - 17.42
+     - 8.48
+   * - Noise of ``rect - ref``, rms (mV)
+     - 0.339
+     - 0.371
+     - 0.404
+     - 0.394
+     - 0.404
+   * - Span from 10 mV to 40 mV carrier (mV)
+     - 81.8
+     - 103.4
+     - 45.7
+     - 132.8
+     - 55.9
+   * - Hysteresis over noise (at least 5)
+     - 30.0
+     - 33.7
+     - 17.6
+     - 44.2
+     - 21.0
+   * - Hysteresis over span (at most 0.25)
+     - 0.136
+     - 0.111
+     - 0.141
+     - 0.131
+     - 0.152
+
+The trips are read on the receiver with the split switching, as the shift
+of ``rect`` ahead of the comparator at which the output rises and falls on
+a slow ramp, so their difference is the split's step in ``rect - ref``. The
+two rows of the project's own, at least 5 times the noise and at most a
+quarter of the span, hold at every corner.
+
+The noise is the small-signal noise of ``rect - ref`` from ``.noise`` at
+idle, 1 kHz to 10 GHz, because ngspice's devices make no noise in
+transient. A slow carrier ramp through the threshold with seeded noise of that size
+on ``rect`` and ``ref``, ten ramps at tt and ten at ss_hot, gave no extra
+output edge (``doc/chatter.rst``, run ``chatter``).
+
+The margins against mismatch are net of the hysteresis. Over 40 samples on
+the extracted core, the 40 mV margin is 14.38 mV at ss_hot with a sigma of 2.52 mV (5.7 sigma) and 31.08 mV at
+ss_cold with a sigma of 2.78 mV, and the 10 mV margin 9.94 mV (1.78 mV
+sigma, 5.6 sigma) and 29.03 mV (2.16 mV). No sample fails at either corner (``doc/mismatch.rst``).
+
 Limitations
 -----------
 
-* At ss_hot the receiver has no margin for mismatch. In the recorded 40-sample
-  run (``make mismatch-hot``, on the schematic core) 2 samples fail, one
-  missing all three 40 mV bursts and one toggling at 10 mV. The specification
-  holds mismatch at ss_cold only (``doc/mismatch.rst``).
-* The falling-edge delay at ff_cold (21.77 ns) misses the 20 ns stretch goal.
+* At ss_hot the 40 mV margin is 4.15 sigma from zero over 40 mismatch
+  samples on the extracted core (run ``mismatch_hot_v7``), with no sample
+  failing. The comparator's own offset is the largest term
+  (``doc/mismatch.rst``).
+* The falling-edge delay misses the 20 ns stretch goal at every corner
+  (23.87 to 26.38 ns), and the rising edge misses it at ss_cold
+  (20.66 ns). The rectifier's excursion past its threshold grows with the
+  carrier and the pulse, and the return is slow.
+* The output is not held low while ``vdd`` ramps up or dips. Below about
+  1 V of ``vdd`` the split's switches do not conduct, and on a slow
+  power-up ``out`` can go high with no carrier (``doc/design_review.rst``,
+  R22 and R42). A step of ``vdd`` inside its range moves the threshold for
+  hundreds of nanoseconds (R37, R38 and R47).
 * The start is slowest at ss_cold (6.95 ns), where the stages are released
   211 ps apart against an aim of 50 ps. The stage shares stray outside 1% of
   a third at ss_cold and at ff. Neither moves a limit.
@@ -734,10 +776,6 @@ Limitations
   records passives against transistors and the sf and fs corners instead.
 * The benches tie ``gtx`` and ``grx`` together. The common-mode transient
   immunity study is not made.
-* The comparator shows no hysteresis in its DC sweep at any corner, and its
-  offset sigma at ss_cold (1.32 mV over 40 samples) is 0.63% of the load
-  drop against a budget of 0.5% (``doc/comparator_thresholds.rst``). The
-  mismatch rows still pass at ss_cold.
 * The TX devices' peak at a burst's stop depends on the carrier's phase at
   the PWM edge, so at the fast corners it moves by up to about 28 mV between
   runs that differ only in that phase. Every run made stays under 1.28 V.

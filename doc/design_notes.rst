@@ -623,9 +623,9 @@ The comparator has no DC hysteresis
    cross-coupled loads, 12% wider than the diodes, do not make the stage
    bistable, and the source comment that gave 0.24 to 0.32 mV of hysteresis
    was wrong. The model takes the two equal thresholds from the sweep, and
-   its comparator accepts them. Widening the cross-coupled loads would
-   change the drawn core and every receiver figure, so it is left open in
-   ``signoff/pending`` (``comparator_offset``).
+   its comparator accepts them. The receiver's hysteresis is now made by the
+   rectifier's switched split instead, and the comparator keeps none of its
+   own.
 
 Most circuit slips were not caught by any row
    The second planted fault had to move a fitted figure and fail a row.
@@ -640,3 +640,20 @@ Most circuit slips were not caught by any row
    The RX tank load written a decade low dropped the carrier at ss_hot to
    29.6 mV, so that slip is the planted fault
    (``tests/faults/rx_tune_decade.patch``), caught by ``carrier_amplitude``.
+
+The split put the model's falling edge 3 to 6 ns late
+   With the hysteresis in the replica split, ``model`` runs on commit
+   22f1975 (run ``model_v8``) missed ``model_agreement`` at tt, ss_hot and
+   ff_cold by up to 6.1 ns, the model's fall always late. The model's
+   rectifier has no split, so the fit read the output-high levels as part of
+   its curve, and the comparator's falling delay absorbed both the split's
+   step and a pole error that was larger on the fit's 300 ns burst than on
+   the compared 1 us period. The fit now brings ``ref - rect`` to the
+   split's output-low state, moves the hysteresis into the model
+   comparator's falling threshold (``cmp_dn_mv``, which the
+   ``hysteresis`` deck's ``hysteresis_mv`` lowers), and drives the RX fit
+   with a 1 us burst, as long as the compared period. Timing the comparator
+   from the circuit's own crossings instead of the fitted curve was tried
+   and put the model's fall 2 to 6 ns early. Offline refits of the saved
+   run ``model_v9`` agreed within 0.6 to 1.5 ns at the five corners. The RX
+   fit now costs about 1.5 CPU minutes more a corner.

@@ -1,6 +1,6 @@
 # ascent-bridge
 
-ascent-bridge is the isolated PWM channel of a GaN gate-driver power-management chip on IHP SG13G2. A TX die keys a 2 GHz carrier with the PWM signal. Its oscillator is three capacitively coupled class-D stages stacked between the TX supply and ground, so they share one current, and their three coil voltages add in a single RX coil across the molding compound. The RX die resonates that coil at the carrier, rectifies the envelope with a differential MOS rectifier, and restores the PWM edges with a hysteretic comparator. A beta-multiplier with its own start-up circuit biases the receiver. The PWM runs at 500 kHz. The RX supply `vdd` is 1.08 to 1.32 V, the TX stack supply `vtx` is 1.08 to 1.2 V, and the temperature range is -40 to 125 C.
+ascent-bridge is the isolated PWM channel of a GaN gate-driver power-management chip on IHP SG13G2. A TX die keys a 2 GHz carrier with the PWM signal. Its oscillator is three capacitively coupled class-D stages stacked between the TX supply and ground, so they share one current, and their three coil voltages add in a single RX coil across the molding compound. The RX die resonates that coil at the carrier, rectifies the envelope with a differential MOS rectifier whose devices take the carrier from gate to source, and restores the PWM edges with a comparator. The receiver's hysteresis is made in the rectifier, where its threshold is. A beta-multiplier with its own start-up circuit biases the receiver. The PWM runs at 500 kHz. The RX supply `vdd` is 1.08 to 1.32 V, the TX stack supply `vtx` is 1.08 to 1.2 V, and the temperature range is -40 to 125 C.
 
 ```
  pwm ─► tx_drive ×3 ─► tx_stage 3 (P)       ─ coil 3 ┐
@@ -13,47 +13,50 @@ ascent-bridge is the isolated PWM channel of a GaN gate-driver power-management 
 Every analog block is transistors on the kit's devices. The TX is simulated as a schematic with estimated wire loads, and the RX core from its drawn and extracted layout. A real-number SystemVerilog model of the link (`model/`) takes its parameters from block simulations at each corner, agrees with a transistor period on edge delay within 1.93 ns, and carries the records that are too long for transistors. `doc/datasheet.rst` is the user's datasheet.
 
 
-The TX starts each burst from switch edges rather than from noise. Each stage's gate bias is held on a capacitor between bursts, and one timing chain (`tx_timing`) ties every gate to its bias through low-resistance switches (`tx_start`, `tx_start_m`) for about 0.6 ns after the PWM edge, then kicks every tank with a charge step on its drains. The carrier reaches half its amplitude 2.8 ns after the edge at tt, the same for every burst. The RX threshold is set by splitting the replica pair's gates by plus and minus 8.5 mV about the signal pair's bias, so the threshold is a carrier amplitude at every temperature. The RX core is drawn (`layout/rx_core.py`), and every receiver figure below comes from its extraction.
+The TX starts each burst from switch edges rather than from noise. Each stage's gate bias is held on a capacitor between bursts, and one timing chain (`tx_timing`) ties every gate to its bias through low-resistance switches (`tx_start`, `tx_start_m`) for about 0.6 ns after the PWM edge, then kicks every tank with a charge step on its drains. The carrier reaches half its amplitude 2.6 ns after the edge at tt, the same for every burst. Each RX signal device has one coil end on its gate and the other on its source, and the shared tail sits on the coil's centre tap, so a device sees the whole carrier from gate to source and gives about five times the response of a gate-driven pair. The RX threshold is set by splitting the replica pair's gates by about 4.9% of the bias diode's voltage above and below the signal pair's bias, so the threshold is a carrier amplitude (about 29 mV) at every temperature. While the output is high the comparator's decision narrows the split to 4.2%, which lowers the threshold to about 25 mV: that is the receiver's hysteresis, a fixed carrier step that scales with the response at every corner. The RX core is drawn (`layout/rx_core.py`), and every receiver figure below comes from its extraction.
 
 ## Results
 
-Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on commit 9048955. Its `signoff run` ended SIGNOFF PASS on both configurations. A second clean run on commit cf16a92, whose later changes are documents, comments, the layout of one test script and a log-only line of the RX fit deck, printed the same figures. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only).
+Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on commit 7e564c1, unless it names another run. Its `signoff run` ended SIGNOFF PASS on both configurations. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only), except the `hysteresis` rows, which are read on the schematic rectifier and comparator by a DC stand-in that the extraction, capacitance only, would not change. `hysteresis_noise` and `hysteresis_span` are rows of the project's own in `signoff/ascent_bridge.toml`, not of the specification.
 
 | Row | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
 | `function_tt`, `function` (decode errors) | `link`: TX schematic, RX extracted | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| `carrier_amplitude` (mV) | `carrier`: TX schematic, RX extracted | at least 40 | 62.1 | 56.8 | 50.1 | 70.2 | 64.2 | met |
-| `carrier_frequency` (GHz) | `carrier` | 1.8 to 2.2 | 1.975 | 1.935 | 1.957 | 2.007 | 2.036 | met |
-| `tx_vds_peak` (V), every TX device | `carrier` | at most 1.32 | 1.203 | 1.145 | 1.146 | 1.248 | 1.269 | met |
-| `delay_rise` (ns) | `link` | at most 40 | 10.11 | 17.11 | 16.01 | 7.24 | 9.19 | met |
-| `delay_fall` (ns) | `link` | at most 40 | 19.81 | 18.98 | 19.92 | 21.77 | 19.48 | met |
-| `duty_error_30` (points) | `link` | ±3 | 0.49 | 0.10 | 0.20 | 0.69 | 0.50 | met |
-| `duty_error_50` (points) | `link` | ±3 | 0.48 | 0.09 | 0.20 | 0.73 | 0.51 | met |
-| `duty_error_80` (points) | `link` | ±3 | 0.49 | 0.09 | 0.20 | 0.72 | 0.51 | met |
-| `power` (mW, 50% duty) | `link` | at most 14 | 5.71 | | | | | met |
-| `bias_startup` (us) | `startup`: bias schematic, RX extracted | at most 10 | 0.100 | 0.113 | 0.106 | 0.098 | 0.092 | met |
+| `carrier_amplitude` (mV) | `carrier`: TX schematic, RX extracted | at least 40 | 59.4 | 55.2 | 51.3 | 64.3 | 60.3 | met |
+| `carrier_frequency` (GHz) | `carrier` | 1.8 to 2.2 | 1.975 | 1.935 | 1.957 | 2.007 | 2.032 | met |
+| `tx_vds_peak` (V), every TX device | `carrier` | at most 1.32 | 1.203 | 1.145 | 1.146 | 1.250 | 1.279 | met |
+| `delay_rise` (ns) | `link` | at most 40 | 12.42 | 20.66 | 18.77 | 9.13 | 10.91 | met |
+| `delay_fall` (ns) | `link` | at most 40 | 25.84 | 25.58 | 26.38 | 23.87 | 24.86 | met |
+| `duty_error_30` (points) | `link` | ±3 | 0.67 | 0.25 | 0.38 | 0.74 | 0.70 | met |
+| `duty_error_50` (points) | `link` | ±3 | 0.67 | 0.28 | 0.42 | 0.76 | 0.68 | met |
+| `duty_error_80` (points) | `link` | ±3 | 0.64 | 0.27 | 0.41 | 0.71 | 0.67 | met |
+| `power` (mW, 50% duty) | `link` | at most 14 | 5.69 |  |  |  |  | met |
+| `bias_startup` (us) | `startup`: bias schematic, RX extracted | at most 10 | 0.101 | 0.112 | 0.112 | 0.092 | 0.090 | met |
 | `bias_loop_gain` (dB) | `bias_loop`: bias schematic, RX extracted | at most -3 | -9.12 | -8.97 | -8.89 | -9.28 | -9.09 | met |
 | `decode_40mv`, `reject_10mv` (40 samples at ss_cold) | `rx_mismatch`: RX extracted | 0 | | 0 | | | | met |
 | `core_decode` (errors, `signoff/rx_core.toml`) | `core`: RX extracted | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| `model_agreement` (ns) | `model`: model against a transistor period | at most 3 | 0.37 | 1.28 | 0.95 | 1.93 | 0.17 | met |
+| `hysteresis_noise` (hysteresis over rms noise, own row) | `hysteresis`: RX schematic | at least 5 | 30.0 | 33.7 | 17.6 | 44.2 | 21.0 | met |
+| `hysteresis_span` (hysteresis over the 10 to 40 mV span, own row) | `hysteresis`: RX schematic | at most 0.25 | 0.136 | 0.111 | 0.141 | 0.131 | 0.152 | met |
+| `model_agreement` (ns) | `model`: model against a transistor period | at most 3 | 1.01 | 1.53 | 1.11 | 0.94 | 0.94 | met |
 | `model_bench` (failed checks) | `model`: model | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
 To rerun a bench as CI does, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5` (`core` is in `signoff/rx_core.toml`, and `rx_mismatch` runs `--corner ss_cold --samples 40`).
 
-The stretch rows, 20 ns on each edge, are met on the rising edge at every corner and on the falling edge at every corner but ff_cold (21.77 ns). The `link` bench holds its step to about 48 ps or less where the carrier runs. `make link-reference` compares it with the same deck at a 25 ps maximum step (`doc/link_resolution.rst`): the delays agree within 0.14 ns at tt and 0.36 ns at ss_cold. The carrier's peak is the `carrier` bench's figure.
+The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to 26.38 ns). The `link` bench holds its step to about 48 ps or less where the carrier runs. On the earlier receiver `make link-reference` compared it with the same deck at a 25 ps maximum step (`doc/link_resolution.rst`), and the delays agreed within 0.14 ns at tt and 0.36 ns at ss_cold. That record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
 
-`vds_peak_v` is taken over all 97 MOS instances and 40 MIMs of the TX, read out of the netlists by `tools/tx_devices.py`, as drain to source, body to drain, body to source and across each MIM. The peak falls at a burst's stop at the fast corners, on the body-to-drain junction of a stage-1 start switch (`xsw1.xfpp` at ff_cold, `xsw1.xfpn` at ff_hot), where the opposite drain pulls the gate about 70 mV below `gtx` through C_B before the clamp holds it. That dip depends on the carrier's phase at the PWM edge, so the figure moves by up to about 28 mV from run to run at the fast corners (1.248 to 1.273 V at ff_cold in the `make carrier-phase` run `carrier_phase`, 1.2755 V in the fixed 10 ps run `carrier_ref_ff_cold`). It stays under the 1.28 V target in every run made. The largest gate-to-source and gate-to-drain voltages are 1.245 and 1.270 V, under the 1.65 V of the kit's gate oxide.
+`vds_peak_v` is taken over all 97 MOS instances and 40 MIMs of the TX, read out of the netlists by `tools/tx_devices.py`, as drain to source, body to drain, body to source and across each MIM. The peak falls at a burst's stop at the fast corners, on the body-to-drain junction of a stage-1 start switch (`xsw1.xfpp` at ff_cold, `xsw1.xfpn` at ff_hot), where the opposite drain pulls the gate about 70 mV below `gtx` through C_B before the clamp holds it. That dip depends on the carrier's phase at the PWM edge, so the figure moves by up to about 28 mV from run to run at the fast corners (1.248 to 1.273 V at ff_cold in the `make carrier-phase` run `carrier_phase`, 1.2755 V in the fixed 10 ps run `carrier_ref_ff_cold`). It stays under the 1.28 V target in every run made. The largest gate-to-source and gate-to-drain voltages are 1.242 and 1.281 V, under the 1.65 V of the kit's gate oxide. `vds_peak_v` itself reads 1.279 V at ff_hot, just under the 1.28 V target.
 
-At ss_cold all 40 fixed-seed mismatch samples decode the 40 mV burst and none toggles at 10 mV (`decode_40mv` and `reject_10mv` met). Over those samples the 40 mV margin, read on the rising trip of a ramp, has a mean of 9.13 mV, a sigma of 2.84 mV and a least value of 1.57 mV (sample 3), and the 10 mV margin, read on the falling trip, 6.17, 2.47 and 1.92 mV (sample 14). Both are in mV of `rect - ref` and read 1.2 to 2 mV low because the trips lag the ramp (`doc/mismatch.rst`). At ss_hot the receiver has no margin for mismatch: 2 of 40 samples fail in the recorded run of `doc/mismatch.rst`, which the specification does not hold but `signoff/pending` lists.
+At ss_cold all 40 fixed-seed mismatch samples decode the 40 mV burst and none toggles at 10 mV (`decode_40mv` and `reject_10mv` met). Over those samples the 40 mV margin, read on the rising trip of a ramp and net of the split's step, has a mean of 31.08 mV, a sigma of 2.78 mV and a least value of 26.48 mV (sample 30), and the 10 mV margin, read on the falling trip, 29.03, 2.16 and 25.12 mV (sample 14). Both are in mV of `rect - ref` and read a few mV low because the trips lag the ramp (`doc/mismatch.rst`). At ss_hot, which the specification does not hold, the 40-sample record `make mismatch-hot` (run `mismatch_hot_final`, commit c8cad25) has no failing sample: 14.38, 2.52 and 8.86 mV at 40 mV (5.7 sigma) and 9.94, 1.78 and 6.14 mV at 10 mV (5.6 sigma).
 
-Without mismatch the `core` bench reads the margins and the receiver's own delays below, from the carrier's half-amplitude crossing to the output edge.
+Without mismatch the `core` bench reads the margins, the split's step and the receiver's own delays below, from the carrier's half-amplitude crossing to the output edge.
 
 | Figure (`core`, extracted) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| margin at 40 mV / 10 mV / idle (mV) | 6.49 / 4.58 / 5.85 | 8.66 / 6.52 / 8.19 | 3.33 / 2.33 / 2.96 | 10.89 / 7.76 / 9.97 | 3.44 / 3.12 / 3.89 |
-| receiver delay, rise / fall (ns) | 11.13 / 11.05 | 11.76 / 11.66 | 14.00 / 14.36 | 8.93 / 8.73 | 11.82 / 10.38 |
+| margin at 40 mV / 10 mV / idle, net of the split's step (mV) | 26.19 / 20.01 / 28.42 | 30.47 / 29.40 / 39.99 | 14.14 / 10.22 / 14.71 | 45.39 / 33.76 / 48.15 | 16.62 / 13.02 / 18.75 |
+| split's step across the ramp edges (mV) | 12.67 | 14.79 | 6.56 | 20.84 | 9.95 |
+| receiver delay, rise / fall (ns) | 14.78 / 16.49 | 16.56 / 17.13 | 17.83 / 21.36 | 12.18 / 13.67 | 14.78 / 16.24 |
 
-In the same CI run the drawn core passed the kit's KLayout DRC with no error, matched its schematic in netgen, and was extracted by Magic. It measures 451.8 um by 201.5 um (`rx_core.area_um2` of 91047). The planted wiring slip `tests/faults/rx_core_centroid_slip.patch`, one signal unit's drain on `ref`, was caught by LVS, the planted open start-up device `tests/faults/rx_bias_startup_open.patch` by `bias_startup`, and the RX tank load written a decade low (`tests/faults/rx_tune_decade.patch`) by `carrier_amplitude`.
+In the same CI run the drawn core passed the kit's KLayout DRC with no error, matched its schematic in netgen, and was extracted by Magic. It measures 326.2 um by 337.0 um (`rx_core.area_um2` of 109936). Each rectifier device is two units of three 32 um fingers in a common centroid with dummies, where the earlier array had twelve 16 um fingers a device, and Magic extracts every finger as a device. The planted wiring slip `tests/faults/rx_core_centroid_slip.patch`, one signal unit's drain stripe on `ref`, was caught by LVS, the planted open start-up device `tests/faults/rx_bias_startup_open.patch` by `bias_startup`, the RX tank load written a decade low (`tests/faults/rx_tune_decade.patch`) by `carrier_amplitude`, and the p-side split's switch gates swapped (`tests/faults/rx_split_swapped.patch`) by `hysteresis_noise`.
 
 ![RX core layout](doc/rx_core_layout.png)
 
@@ -61,51 +64,51 @@ The TX start figures from `carrier` are below (same run). The start is the time 
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| start, first / second burst (ns) | 2.79 / 2.79 | 6.95 / 6.95 | 3.97 / 3.97 | 1.91 / 1.91 | 2.17 / 2.17 |
-| stop (ns) | 2.29 | 2.77 | 2.61 | 2.07 | 2.08 |
+| start, first / second burst (ns) | 2.57 / 2.57 | 6.70 / 6.70 | 3.96 / 3.96 | 1.91 / 1.91 | 1.97 / 1.97 |
+| stop (ns) | 2.23 | 2.69 | 2.53 | 2.03 | 1.98 |
 | release skew between stages (ps) | 27 | 211 | 46 | 5 | 31 |
-| stage shares (%) | 33.4 / 33.3 / 33.4 | 32.3 / 33.3 / 34.4 | 32.9 / 33.8 / 33.2 | 35.0 / 33.4 / 31.6 | 34.9 / 33.8 / 31.3 |
-| lowest node A / B through the start (V) | 0.663 / 0.339 | 0.635 / 0.331 | 0.627 / 0.321 | 0.700 / 0.372 | 0.718 / 0.372 |
+| stage shares (%) | 33.4 / 33.2 / 33.4 | 32.3 / 33.3 / 34.4 | 32.9 / 33.8 / 33.2 | 35.0 / 33.4 / 31.6 | 34.9 / 33.8 / 31.3 |
+| lowest node A / B through the start (V) | 0.688 / 0.345 | 0.642 / 0.317 | 0.653 / 0.322 | 0.745 / 0.381 | 0.744 / 0.378 |
 | `vds_peak_v` device, kind, phase | `xsw1.xfpp` body-drain, stop | `xdr3.xina` drain-source, start | `xtim.xkaa` drain-source, run | `xsw1.xfpp` body-drain, stop | `xsw1.xfpn` body-drain, stop |
 
-The start is slowest at ss_cold (7.0 ns), where the release skew between the stages is 211 ps against the plan's 50 ps. The stage shares stray outside 1% of a third at ss_cold and at ff. Both are recorded in `doc/design_notes.rst`, and neither moves a row. The paced `carrier` bench (run `carrier_final`) agrees with fixed 10 ps runs at tt, ss_cold and ff_cold (runs `carrier_ref_*`) within 0.5% on every figure but `stop_ns` (2.7%) and the phase-dependent stop peaks (`doc/design_notes.rst`).
+The start is slowest at ss_cold (6.7 ns), where the release skew between the stages is 211 ps against the plan's 50 ps. The stage shares stray outside 1% of a third at ss_cold and at ff. Both are recorded in `doc/design_notes.rst`, and neither moves a row. The paced `carrier` bench (run `carrier_final`) agrees with fixed 10 ps runs at tt, ss_cold and ff_cold (runs `carrier_ref_*`) within 0.5% on every figure but `stop_ns` (2.7%) and the phase-dependent stop peaks (`doc/design_notes.rst`).
 
 ## Model
 
 `model/` holds a real-number SystemVerilog model of the link, one module a file, which runs in Icarus Verilog. `tx_oscillator` keys the TX envelope: at `tx_on_ns` after the PWM edge it takes the seed `tx_seed_frac` and grows as a logistic with time constant `tx_grow_ns`, and at `tx_off_ns` after the falling edge it rings down with `tx_ring_ns`. `rx_tank` lags it by `rx_tank_ns` and scales it to `rx_amp_mv` at the rectifier input. `rx_rectifier` gives the weak-inversion law of two pairs on one tail, `swing * (I0(a/nUT) - I0(balance/nUT)) / (I0(a/nUT) + I0(balance/nUT))`, which saturates at the tail current for strong carriers, through a fast and a slow pole in parallel. `rx_comparator` switches at its two thresholds and delays each edge. Every parameter is a plusarg, and the model prints each one that it was given.
 
-The `model` bench (`tools/model_bench.py`, a command bench that simulates the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) fits these parameters at each corner in its own run folder. It runs `model/fit/tx_envelope.spice` (the whole link, one 70 ns burst at a 15 ps step) for the start, stop, carrier amplitude and tank lag, `benches/comparator_dc.spice` for the two thresholds, read on a ramp of the shift between `rect` and the comparator, down and back, and `model/fit/rx_response.spice` (the RX driven through the coils at a fixed 25 ps step, with the carrier's frequency prewarped for the trapezoidal rule at that step, one 300 ns burst shaped like the fitted TX envelope, 140 ns off, then six carrier levels) for the rectifier curve, its poles and the comparator delays. Beside them it runs one 50% period of the link on transistors (`model/fit/link_period.spice`, paced like the `link` bench), then the model on the same period and on the self-checking testbench `model/link_model_tb.sv` (one period each at 30, 50 and 80% duty, each edge checked for delay, duty error, a missing or extra edge and an unknown output). It prints `delay_error_ns`, the larger difference on either edge, and `bench_failures`, and its log gives each ngspice run's CPU time. The fitting functions are tested on known signals by `tests/model_fit_test.py`, and the model and its testbench by `tests/model_test.sh` (19 cases in `tests/cases/model_*.params`, made by `tests/cases/make_model_cases.py`).
+The `model` bench (`tools/model_bench.py`, a command bench that simulates the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) fits these parameters at each corner in its own run folder. It runs `model/fit/tx_envelope.spice` (the whole link, one 70 ns burst at a 15 ps step) for the start, stop, carrier amplitude and tank lag, `benches/comparator_dc.spice` for the comparator's two thresholds and the split's hysteresis, read on a ramp of the shift between `rect` and the comparator, down and back, and `model/fit/rx_response.spice` (the RX driven through the coils at a fixed 25 ps step, with the carrier's frequency prewarped for the trapezoidal rule at that step, one 1 us burst shaped like the fitted TX envelope, as long as the compared period, 140 ns off, then six carrier levels) for the rectifier curve, its poles and the comparator delays. The model's rectifier has no split, so the fit brings `ref - rect` to the split's output-low state and lowers the model comparator's falling threshold by the hysteresis. Beside them it runs one 50% period of the link on transistors (`model/fit/link_period.spice`, paced like the `link` bench), then the model on the same period and on the self-checking testbench `model/link_model_tb.sv` (one period each at 30, 50 and 80% duty, each edge checked for delay, duty error, a missing or extra edge and an unknown output). It prints `delay_error_ns`, the larger difference on either edge, and `bench_failures`, and its log gives each ngspice run's CPU time. The fitting functions are tested on known signals by `tests/model_fit_test.py`, and the model and its testbench by `tests/model_test.sh` (19 cases in `tests/cases/model_*.params`, made by `tests/cases/make_model_cases.py`).
 
-The parameters below were fitted in the CI run on commit 9048955.
+The parameters below were fitted in the CI run on commit 7e564c1.
 
 | Fitted parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | `tx_on_ns` | 1.07 | 2.14 | 1.79 | 0.52 | 0.70 |
-| `tx_grow_ns` | 0.290 | 1.26 | 0.515 | 0.194 | 0.216 |
-| `tx_off_ns` | 0.501 | 0.819 | 0.601 | 0.569 | 0.462 |
-| `tx_ring_ns` | 0.439 | 0.626 | 0.574 | 0.375 | 0.423 |
-| `rx_amp_mv` | 61.9 | 56.4 | 49.9 | 70.0 | 64.1 |
-| `rx_tank_ns` | 0.71 | 0.85 | 0.72 | 0.66 | 0.64 |
-| `rect_nut_mv` | 75.5 | 57.5 | 93.5 | 62.5 | 103.0 |
-| `rect_balance_mv` | 24.5 | 25.25 | 24.75 | 22.75 | 25.0 |
-| `rect_swing_mv` | 442 | 361 | 369 | 503 | 506 |
-| `rect_tau_ns` | 4.10 | 4.44 | 4.79 | 3.51 | 3.87 |
-| `rect_slow_ns`, share | 58, 8.0% | 60, 7.0% | 70, 5.0% | 56, 13.0% | 58, 8.7% |
-| `cmp_up_mv` = `cmp_dn_mv` | 0.241 | 0.177 | 0.258 | 0.205 | 0.312 |
-| `cmp_rise_ns` | 5.88 | 6.95 | 8.76 | 4.51 | 5.92 |
-| `cmp_fall_ns` | 9.02 | 9.35 | 11.72 | 8.12 | 9.17 |
+| `tx_grow_ns` | 0.29 | 1.25 | 0.515 | 0.194 | 0.216 |
+| `tx_off_ns` | 0.503 | 0.827 | 0.601 | 0.568 | 0.461 |
+| `tx_ring_ns` | 0.439 | 0.618 | 0.581 | 0.375 | 0.423 |
+| `rx_amp_mv` | 59.1 | 54.9 | 51.0 | 64.0 | 60.0 |
+| `rx_tank_ns` | 0.67 | 0.73 | 0.68 | 0.66 | 0.63 |
+| `rect_nut_mv` | 49.5 | 41.5 | 63.5 | 39.5 | 59.5 |
+| `rect_balance_mv` | 32.50 | 32.25 | 31.00 | 33.00 | 33.00 |
+| `rect_swing_mv` | 946 | 877 | 856 | 995 | 912 |
+| `rect_tau_ns` | 3.71 | 4.00 | 9.83 | 4.47 | 8.45 |
+| `rect_slow_ns`, share | 9.3, 87.8% | 10.4, 80.3% | 9.9, 40.4% | 11.8, 40.5% | 8.5, 52.2% |
+| `cmp_up_mv` / `cmp_dn_mv` | 0.28 / -11.06 | 0.36 / -11.70 | 0.33 / -6.43 | 0.24 / -17.33 | 0.34 / -8.14 |
+| `cmp_rise_ns` | 4.67 | 5.86 | 6.96 | 3.70 | 4.34 |
+| `cmp_fall_ns` | 12.78 | 13.59 | 13.18 | 13.28 | 11.58 |
 
-`tx_seed_frac` is 0.05 and `rect_offset_mv` 0 at every corner. The two comparator thresholds are equal because the comparator shows no hysteresis in its DC sweep (`doc/comparator_thresholds.rst`).
+`tx_seed_frac` is 0.05 and `rect_offset_mv` 0 at every corner. `cmp_dn_mv` is the comparator's own falling threshold less the split's hysteresis from the `hysteresis` deck.
 
 | One 50% period (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| transistors, rise / fall | 10.10 / 19.39 | 17.09 / 18.88 | 16.01 / 19.89 | 7.24 / 21.63 | 9.19 / 19.28 |
-| model, rise / fall | 9.73 / 19.34 | 15.81 / 19.18 | 15.07 / 20.08 | 6.98 / 23.56 | 9.02 / 19.13 |
-| `delay_error_ns` | 0.37 | 1.28 | 0.95 | 1.93 | 0.17 |
+| transistors, rise / fall | 11.45 / 24.90 | 19.21 / 25.43 | 17.32 / 25.98 | 8.52 / 23.73 | 10.19 / 23.84 |
+| model, rise / fall | 10.89 / 25.91 | 17.68 / 25.98 | 16.38 / 27.09 | 7.99 / 24.67 | 9.97 / 24.79 |
+| `delay_error_ns` | 1.01 | 1.53 | 1.11 | 0.94 | 0.94 |
 
-`make model-records MODEL_RUN=FOLDER` ran the model on each corner's parameters from the CI run on commit 9048955 and wrote `doc/model_records_CORNER.rst`. Over duty from 10 to 90% at 500 kHz the duty error stays within 0.17 to 0.83 points. The shortest pulse that comes out as one clean pulse is 2.4 ns at ff_cold and 10.1 ns at ss_cold. The PWM frequency can rise to 1.82 MHz at ff_cold, 3.0 MHz at ff_hot, 3.2 MHz at tt, 6.2 MHz at ss_hot and 10.2 MHz at ss_cold before the duty error passes 3 points, which is what ends decoding first at every corner, because the falling edge is slower than the rising one.
+`make model-records MODEL_RUN=FOLDER` ran the model on each corner's parameters from the CI run on commit 9048955, on the receiver before its hysteresis, and wrote `doc/model_records_CORNER.rst`. Those records have not been remade. Over duty from 10 to 90% at 500 kHz the duty error stays within 0.17 to 0.83 points. The shortest pulse that comes out as one clean pulse is 2.4 ns at ff_cold and 10.1 ns at ss_cold. The PWM frequency can rise to 1.82 MHz at ff_cold, 3.0 MHz at ff_hot, 3.2 MHz at tt, 6.2 MHz at ss_hot and 10.2 MHz at ss_cold before the duty error passes 3 points, which is what ends decoding first at every corner, because the falling edge is slower than the rising one.
 
-The planted fault `tests/faults/rx_tune_decade.patch` writes the RX tank load a decade low, so the RX tank tunes near 1.78 GHz. In the CI run on commit 9048955 the carrier at ss_hot fell from 50.1 to 30.2 mV, below the 40 mV of `carrier_amplitude`, which caught it there and at one more corner. In a `model` run at ss_hot on a patched copy of commit 783ea18 the fitted `rx_amp_mv` fell from 49.2 to 29.5 mV, and the transistor period's rising delay grew to 40.2 ns.
+The planted fault `tests/faults/rx_tune_decade.patch` writes the RX tank load a decade low, so the RX tank tunes near 1.59 GHz. In the CI run on commit 7e564c1 `carrier_amplitude` caught it at every corner, with the carrier at 19.3 (ss_hot) to 29.1 mV (ff_cold). In a `model` run at ss_hot on a patched copy of commit 783ea18 the fitted `rx_amp_mv` fell from 49.2 to 29.5 mV, and the transistor period's rising delay grew to 40.2 ns.
 
 ## Using it
 
@@ -120,7 +123,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python 
 
 To run one bench at one corner while you design, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt`.
 
-These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`.
+These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`. Only `make mismatch-hot` and `make chatter` have been run on the present receiver, with the rectifier driven gate to source and its split switched. The others describe the earlier receiver, and their documents name the commits they were made on (`records_earlier_receiver` in `signoff/pending`).
 
 | Command | What it runs | Results |
 |---|---|---|
@@ -129,9 +132,10 @@ These records are kept out of CI for their run time. Each writes its logs under 
 | `make link-reference` | `link` at tt and ss_cold with a 25 ps maximum step and with its own pacing, about 105 CPU minutes | `doc/link_resolution.rst` |
 | `make crossed` | `carrier`, `startup`, `bias_loop` and `core` at ten crossed corners | `doc/crossed_corners.rst` |
 | `make mismatch-100` | `rx_mismatch`, 100 samples at ss_cold | `doc/mismatch.rst` |
-| `make mismatch-hot` | `rx_mismatch`, 40 samples at ss_hot | `doc/mismatch.rst` (2 of 40 fail) |
+| `make mismatch-hot` | `rx_mismatch`, 40 samples at ss_hot | `doc/mismatch.rst` (none fails, both margins 5.6 sigma or more) |
+| `make chatter` | `chatter` (`records/chatter.toml`): ten slow carrier ramps with seeded noise on `rect` and `ref`, at tt and ss_hot, schematic receiver, about 20 CPU minutes a corner | `doc/chatter.rst` (no extra edge) |
 | `make kp-sweep` | `carrier` at ff_hot and ss_hot with the neighbouring TX coils' kp from -0.03 to +0.03, about an hour on two cores | `doc/kp_sweep.rst` (every limit met) |
-| `make comparator-thresholds` | `comparator_dc` at ss_cold, nominal and 40 mismatch samples | `doc/comparator_thresholds.rst` (no hysteresis, offset sigma over budget) |
+| `make comparator-thresholds` | `comparator_dc` at ss_cold, nominal and 40 mismatch samples | `doc/comparator_thresholds.rst` (made on the comparator before the split switched; not remade) |
 | `make model-records MODEL_RUN=build/signoff/NAME` | the model on each corner's fitted parameters from a `model` run: duty 10 to 90%, the shortest pulse, the highest PWM frequency | `doc/model_records_CORNER.rst` |
 | `make plots LINK_RUN=... MISMATCH_RUN=... MODEL_CSV=...` | the `carrier_wave` bench at tt, then `tools/plots.py` on the runs named; needs matplotlib (`python3 -m pip install matplotlib`) | `doc/*.png`, shown in `doc/datasheet.rst` |
 
@@ -148,13 +152,13 @@ Each block is one hand-written SPICE subcircuit under `spice/`. The leaves are t
 | `tx_timing` | pwmi vtx gtx fast fast_b comp comp_b kick kick_b | one delay chain between `gtx` and `vtx` giving the start window, the charge-return lines and the kick lines of all three stages |
 | `tx_drive` | pwm hi lo clamp | the clamp drive of one stage between its own rails |
 | `tx_bias` | vtx gtx feed1 feed2 feed3 node_b | resistor-fed reference, the always-on feeds of the three hold nodes, and the sink that returns stage 2's feed from node B |
-| `rx_core` | inp inn out vdd grx ibias_rect ibias_cmp | the drawn core, `rx_rectifier` and `rx_comparator`, kit devices only |
-| `rx_rectifier` | inp inn rect ref vdd grx ibias | signal and replica pairs of 256 um² per device on a shared tail, AC-coupled gates, the replica gates split by plus and minus dV, rppd loads |
-| `rx_comparator` | rect ref out vdd grx ibias | preamplifier with rppd loads, hysteresis stage with cross-coupled PMOS loads, and a CMOS output stage |
+| `rx_core` | inp inn tap out vdd grx ibias_rect ibias_cmp | the drawn core, `rx_rectifier` and `rx_comparator`, kit devices only |
+| `rx_rectifier` | inp inn tap rect ref vdd grx ibias decision decision_b | signal pair of 256 um² per device driven gate to source across the coil, replica pair on the same tail at the centre tap, AC-coupled gates, the replica gates split by plus and minus dV with dV switched by the decision and kicked through small MIMs, rppd loads |
+| `rx_comparator` | rect ref out vdd grx ibias decision stage_b | preamplifier with rppd loads, decision stage with cross-coupled PMOS loads and no hysteresis of its own, a CMOS output stage, and the latched decision for the rectifier's split |
 | `rx_bias` | vdd grx ibias_rect ibias_cmp | beta-multiplier in weak inversion with K = 8 and a start-up circuit, sourcing about 5 uA into each port |
 | `tx_top` | pwm vtx gtx t1p t1n t1c t2p t2n t2c t3p t3n t3c | the three stages with their drives and start switches, the chain, the ballast, Cs between neighbours, the kick MIMs, the stack divider and its decoupling, and the input buffer |
 | `coupler` | t1p t1n t1c t2p t2n t2c t3p t3n t3c rp rn rc | the lumped coils: 5 nH end to end, Q of 4 at 2 GHz, k of 0.008 to RX, kp of -0.02 between neighbours |
-| `rx_top` | rp rn rc vdd grx out | C_rx, the core and the bias |
+| `rx_top` | rp rn rc vdd grx out | C_rx, the core with the coil's centre tap as its tail node, and the bias |
 | `link` | pwm vtx gtx vdd grx out | the whole IP |
 
 The coils are ideal L, K and R elements, because the kit has no inductor model for ngspice. The stack runs from `vtx` through an rppd ballast of about 14 ohm. Nodes A and B of the stack are the centre taps `t2c` (with `t3c`) and `t1c`, held at 2/3 and 1/3 of the stack by a 1 mA divider while keyed off.
@@ -167,7 +171,8 @@ Every bench is a plain ngspice deck under `benches/`. PWM enters through a kit b
 |---|---|---|
 | `link` | whole IP, one PWM period each at 80, 30 and 50% duty, the step held to about 48 ps or less where the carrier runs | `decode_errors`, `delay_rise_ns`, `delay_fall_ns`, `duty_error_30_pct`, `duty_error_50_pct`, `duty_error_80_pct`, `power_mw`, `time_points` |
 | `carrier` | whole IP, a 150 ns burst and a 60 ns burst after 400 ns off, the step paced to 10 ps around each edge and 20 ps through the bursts | `carrier_peak_mv`, `carrier_ghz`, `vds_peak_v`, `vgs_peak_v` and `vgd_peak_v` over every TX device (`tx_mos_count`, `tx_mim_count`) with the device, kind, time and phase of each peak, each stage's share, `start_1_ns`, `start_2_ns`, `start_ns`, `stop_ns`, `release_skew_ps`, each stage's gate fraction of its bias at the window's end, and the lowest node A and B |
-| `rx_mismatch`, `core` | `rx_top` through the coupler, one burst set to 40 mV and one to 10 mV peak at the loaded rectifier input, then a ramp from 10 to 45 mV and back | `missed_40mv`, `toggles_10mv`, `decode_errors` (their sum), the 40 mV margin on the rising trip, the 10 mV and idle margins on the falling trip (mV of `rect - ref`), the trips and the receiver's own delays |
+| `rx_mismatch`, `core` | `rx_top` through the coupler, one burst set to 40 mV and one to 10 mV peak at the loaded rectifier input, then a ramp from 10 to 45 mV and back | `missed_40mv`, `toggles_10mv`, `decode_errors` (their sum), the 40 mV margin on the rising trip, the 10 mV and idle margins on the falling trip, each net of the split's step (mV of `rect - ref`), the trips, the step (`hysteresis_mv`) and the receiver's own delays |
+| `hysteresis` | the schematic rectifier and comparator with the split switching, grounded through the coupler, with a shift between `rect` and the comparator ramped down and back, `.noise` at idle, and a 10 mV and a 40 mV carrier | both trips and `hysteresis_mv` in mV of `rect - ref`, `noise_rms_mv` (1 kHz to 10 GHz, from `.noise`), `span_mv` between the 10 mV and 40 mV levels, `hysteresis_noise_ratio`, `hysteresis_span_share`, and the comparator's own thresholds for the model |
 | `startup` | `rx_top` with its coil grounded through the coupler, in three runs: `vdd` ramped from 0 V, held with `.ic` forcing the zero-current state, and a 1 us brown-out to 0.3 V | `settle_us` and the start-up device's residual current |
 | `bias_loop` | `rx_bias` broken at the mirror gate, each copy biasing an `rx_core`, AC | `loop_gain_db` |
 
@@ -175,20 +180,19 @@ The figures are read by sourced control scripts (`benches/*_measure.ctl`, `bench
 
 ### CPU time
 
-`bash .ci/run` on a clean clone of commit 9048955 with an empty `HOME` ended `make test: 6 passed, 0 failed` with SIGNOFF PASS on both configurations, and printed `ci wall time: 1735 s, CPU time: 10216 s (170 minutes)` on 8 cores. The CPU time is the user and system time of every child of the script, from bash's `times`. The minutes by bench below are the CPU time of each ngspice run of that CI run, sampled once a second from `/proc` while it ran, so each run's figure may be up to a second short. Every ngspice run is on one thread.
+`bash .ci/run` on a clean clone of commit 7e564c1 with an empty `HOME` ended `make test: 6 passed, 0 failed` with SIGNOFF PASS on both configurations, and printed `ci wall time: 1770 s, CPU time: 11373 s (189 minutes)` on 8 cores. The CPU time is the user and system time of every child of the script, from bash's `times`. The minutes by bench below are the CPU time of each simulator run of that CI run, sampled once a second from `/proc` while it ran, so each run's figure may be up to a second short. Every ngspice run is on one thread. An earlier clean run on commit 8452974, whose swapped-split fault patch no longer applied, printed the same 189 minutes with a `make chatter` run beside it.
 
-| Bench | Runs in CI | CPU minutes, all runs | Budget | One run |
-|---|---|---|---|---|
-| `link` | 5 corners | 70.9 | 90 | 9.5 (ss_hot) to 17.6 (tt) |
-| `rx_mismatch` | 40 samples at ss_cold | 24.1 | 45 | 0.50 to 1.06 |
-| `model` | 5 corners, four ngspice runs each | 37.0 | 45 | 5.6 to 8.7 a corner: TX fit 0.6 to 0.8, `comparator_dc` 0.5 to 0.6, RX fit 1.3 to 1.4, transistor period 3.1 to 6.2 |
-| `carrier` and `rx_tune_decade` | 5 corners each | 10.8 and 12.9 | 25 | 2.0 to 3.0 |
-| `core`, `startup`, `bias_startup_open`, `bias_loop` | 5 corners each | 4.4, 2.0, 2.6 and 0.2 | 15 | under 1 |
-| the measurement cases, layout, DRC, LVS, extraction, Icarus and Python | | about 5 | | |
+| Bench | Runs in CI | CPU minutes, all runs | One run |
+|---|---|---|---|
+| `link` | 5 corners | 77.4 | 11.1 (ss_hot, ss_cold) to 18.5 (tt) |
+| `model` | 5 corners, four ngspice runs each | 43.3 | the RX fit on its 1 us burst and the transistor period are the largest, up to 5.1 |
+| `rx_mismatch` | 40 samples at ss_cold | 26.8 | 0.51 to 0.94 |
+| `carrier` and `rx_tune_decade` | 5 corners each | 12.6 and 7.8 | 1.7 to 2.7 |
+| `hysteresis` and `rx_split_swapped` | 5 corners each | 4.8 and 5.2 | 0.8 to 1.2 |
+| `core`, `startup`, `bias_startup_open`, `bias_loop` | 5 corners each | 2.8, 2.3, 1.6 and 0.2 | under 1 |
+| the measurement cases, layout, DRC, LVS, extraction, Icarus and Python | | about 4 | |
 
-The longest single run is `link` at tt (17.6 CPU minutes), under the 40 minutes that one run may take, and the bench's `minutes` guard is 40.
-
-The same work does not always cost the same CPU time on this machine. The second clean run, on commit cf16a92 with the same simulations and the same figures, printed `ci wall time: 2262 s, CPU time: 14349 s (239 minutes)`. Every bench took 30 to 50% more CPU than in the first run (`link` 101.6 minutes, 25.5 at tt, `model` 54.1, `rx_mismatch` 36.4), although nothing else ran on the machine. So the 220-minute budget was met by one run and missed by the other, and it stays listed in `signoff/pending` (`ci_cpu_budget`). On a machine with two cores the two totals come to about 85 and 120 minutes of wall time. This was worked out, not run on two cores.
+The longest single run is `link` at tt (18.5 CPU minutes), under the 40 minutes that one run may take. The total, 189 minutes, is under the 220 minutes that nothing may pass but over the 150 minutes that leave room for the 30 to 50% spread seen between two runs of one tree on this machine (`ci_cpu_budget` in `signoff/pending`). The receiver's changes added the `hysteresis` bench and its fault (10 minutes), a 1 us burst in the model's RX fit and a heavier comparator deck inside the model (about 6 minutes), while the drawn core's 32 rectifier fingers, against 56, kept the `link` runs near their earlier cost.
 
 ## Documents
 
