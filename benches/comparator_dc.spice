@@ -115,10 +115,10 @@ echo "rect_load_drop_mv = $&rect_load_drop_mv"
 * Find the rising trip roughly on a coarse DC sweep
 * The sweep only places the slow stretches of the ramp. Its trips are not
 * used, because on DC steps of 0.1 mV and less the falling trip follows an
-* equilibrium that the circuit leaves in transient. There the comparator's
-* middle stage half opens the split and kick switches, and their leak
-* lowers the rectifier bias. That can put the falling trip tens of mV late,
-* by an amount that depends on the step.
+* equilibrium that the circuit leaves in transient, with the decision half
+* way and the split and kick switches half open. On the receiver before its
+* decision was latched that put the falling trip tens of mV late, by an
+* amount that depended on the step.
 save v(rect) v(rect_in) v(ref) v(out)
 dc vshift 0 -150m -0.5m
 let threshold = $half_v

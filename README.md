@@ -48,7 +48,7 @@ The stretch rows, 20 ns on each edge, are met on the rising edge at every corner
 
 At ss_cold all 40 fixed-seed mismatch samples decode the 40 mV burst and none toggles at 10 mV (`decode_40mv` and `reject_10mv` met). Over those samples the 40 mV margin, read on the rising trip of a ramp and net of the split's step, has a mean of 31.08 mV, a sigma of 2.78 mV and a least value of 26.48 mV (sample 30), and the 10 mV margin, read on the falling trip, 29.03, 2.16 and 25.12 mV (sample 14). Both are in mV of `rect - ref` and read a few mV low because the trips lag the ramp (`doc/mismatch.rst`). At ss_hot, which the specification does not hold, the 40-sample record `make mismatch-hot` (run `mismatch_hot_final`, commit c8cad25) has no failing sample: 14.38, 2.52 and 8.86 mV at 40 mV (5.7 sigma) and 9.94, 1.78 and 6.14 mV at 10 mV (5.6 sigma).
 
-Without mismatch the `core` bench reads the margins, the split's step and the receiver's own delays below, from the carrier's half-amplitude crossing to the output edge.
+Without mismatch the `core` bench reads the margins, the split's step and the receiver's own delays below, from the carrier's half-amplitude crossing to the output edge. The bench holds its step to a tenth of the carrier period (about 50 ps). The same bench at a 25 ps maximum step (`signoff sim signoff/rx_core.toml core --corner tt,ss_hot --at max_step=25p`, run `core_25p` on commit e1cb862) moved each delay by under 0.1 ns, each margin by under 0.4 mV and the step by under 0.4 mV.
 
 | Figure (`core`, extracted) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
