@@ -383,10 +383,9 @@ Model figures
 
 The figures below come from the real-number model in ``model/``, whose
 parameters the ``model`` bench fits at each corner from block simulations.
-The parameters are from the CI run on commit 7e564c1. The three record
-rows come from ``make model-records`` on the parameters of the CI run on
-commit 9048955 (``doc/model_records_CORNER.rst``), which describe the
-receiver before its hysteresis and have not been remade. The transistor period is one 50% period
+The parameters are from the CI run on commit 7e564c1, and the records from
+``make model-records`` on that run's parameters
+(``doc/model_records_CORNER.rst``). The transistor period is one 50% period
 of the whole link, paced like the ``link`` bench, TX schematic and RX
 extracted.
 
@@ -437,23 +436,23 @@ extracted.
      - model and transistors
      - ``model``
    * - Duty error, duty 10 to 90%
-     - 0.17
-     - 0.48
+     - 0.42
+     - 0.75
      - 0.83
      - points
      - model
      - model records
    * - Shortest PWM pulse passed as one output pulse
-     - 2.36
-     - 4.54
-     - 10.07
+     - 3.97
+     - 6.05
+     - 12.17
      - ns
      - model
      - model records
    * - Highest PWM frequency decoded, 50% duty
-     - 1.82
-     - 3.16
-     - 10.19
+     - 1.80
+     - 1.99
+     - 3.61
      - MHz
      - model
      - model records
@@ -461,7 +460,7 @@ extracted.
 The highest frequency is set at every corner by the duty error, which
 passes 3 points once the gap between the falling and rising delays reaches
 3% of the period, not by a missing edge. It is lowest at ff_cold, where that
-gap is largest (16 ns).
+gap is largest (about 17 ns).
 
 Typical curves
 --------------

@@ -106,7 +106,7 @@ The parameters below were fitted in the CI run on commit 7e564c1.
 | model, rise / fall | 10.89 / 25.91 | 17.68 / 25.98 | 16.38 / 27.09 | 7.99 / 24.67 | 9.97 / 24.79 |
 | `delay_error_ns` | 1.01 | 1.53 | 1.11 | 0.94 | 0.94 |
 
-`make model-records MODEL_RUN=FOLDER` ran the model on each corner's parameters from the CI run on commit 9048955, on the receiver before its hysteresis, and wrote `doc/model_records_CORNER.rst`. Those records have not been remade. Over duty from 10 to 90% at 500 kHz the duty error stays within 0.17 to 0.83 points. The shortest pulse that comes out as one clean pulse is 2.4 ns at ff_cold and 10.1 ns at ss_cold. The PWM frequency can rise to 1.82 MHz at ff_cold, 3.0 MHz at ff_hot, 3.2 MHz at tt, 6.2 MHz at ss_hot and 10.2 MHz at ss_cold before the duty error passes 3 points, which is what ends decoding first at every corner, because the falling edge is slower than the rising one.
+`make model-records MODEL_RUN=FOLDER` ran the model on each corner's parameters from the CI run on commit 7e564c1 and wrote `doc/model_records_CORNER.rst`. Over duty from 10 to 90% at 500 kHz the duty error stays within 0.42 to 0.83 points, the same at every duty of a corner, because the model's delays do not depend on the pulse. The shortest pulse that comes out as one clean pulse is 4.0 ns at ff_cold and 12.2 ns at ss_cold. The PWM frequency can rise to 1.80 MHz at ff_cold, 1.99 MHz at tt, 2.02 MHz at ff_hot, 2.80 MHz at ss_hot and 3.61 MHz at ss_cold before the duty error passes 3 points, which is what ends decoding first at every corner, because the falling edge is slower than the rising one. The model still follows the receiver only on the period it is compared on (R24, R32), so these records are the model's, not the transistors'.
 
 The planted fault `tests/faults/rx_tune_decade.patch` writes the RX tank load a decade low, so the RX tank tunes near 1.59 GHz. In the CI run on commit 7e564c1 `carrier_amplitude` caught it at every corner, with the carrier at 19.3 (ss_hot) to 29.1 mV (ff_cold). In a `model` run at ss_hot on a patched copy of commit 783ea18 the fitted `rx_amp_mv` fell from 49.2 to 29.5 mV, and the transistor period's rising delay grew to 40.2 ns.
 
@@ -123,7 +123,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python 
 
 To run one bench at one corner while you design, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt`.
 
-These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`. Only `make mismatch-hot` and `make chatter` have been run on the present receiver, with the rectifier driven gate to source and its split switched. The others describe the earlier receiver, and their documents name the commits they were made on (`records_earlier_receiver` in `signoff/pending`).
+These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`. Only `make mismatch-hot`, `make chatter` and `make model-records` have been run on the present receiver, with the rectifier driven gate to source and its split switched. The others describe the earlier receiver, and their documents name the commits they were made on (`records_earlier_receiver` in `signoff/pending`).
 
 | Command | What it runs | Results |
 |---|---|---|
