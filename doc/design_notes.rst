@@ -58,6 +58,20 @@ The same CI run cost 170 and 239 CPU minutes
    step (a 0.3 us slice at tt took 177 s with it, 126 s with the schematic
    core and 90 s with no core), mostly its 56 rectifier fingers and dummies.
 
+The chatter run stopped on a timestep too small
+   With its noise stepped every 1 ns, ``benches/chatter.spice`` stopped at
+   18.023 us at tt and ss_hot, under the trapezoidal rule and under gear
+   alike. That time is a repeated corner of the envelope and lies on the
+   noise's 1 ns grid. The noise now steps every 0.9731 ns, and all ten draws
+   run at both corners (``doc/chatter.rst``).
+
+The planted split fault stopped applying
+   The first clean CI run of this change, on commit 8452974, failed because
+   ``tests/faults/rx_split_swapped.patch`` no longer applied: the keeper
+   comments beside the switches it edits had been rewritten after it was
+   made. The patch was made again from the present rectifier, and the next
+   clean run, on 7e564c1, caught the fault with ``hysteresis_noise``.
+
 TX
 --
 
