@@ -10,6 +10,20 @@ Link bench
 * carrier at gear and reltol=1e-4 took about an hour.
 .option method=trap reltol=1e-3 trtol=15
 
+* duty of each period in percent
+* steady_duty above zero puts all three periods at that duty, for the record
+* of steady PWM (make link-steady).
+.param steady_duty = 0
+.param duty_1 = {steady_duty > 0 ? steady_duty : 80}
+.param duty_2 = {steady_duty > 0 ? steady_duty : 30}
+.param duty_3 = {steady_duty > 0 ? steady_duty : 50}
+.param fall_1 = {0.5u + duty_1 * 20n}
+.param fall_2 = {2.5u + duty_2 * 20n}
+.param fall_3 = {4.5u + duty_3 * 20n}
+.csparam duty_1 = {duty_1}
+.csparam duty_2 = {duty_2}
+.csparam duty_3 = {duty_3}
+
 * pace the step where the carrier runs
 * Left to the truncation-error control alone the step grew to about a sixth of
 * a carrier period, which read the carrier 4% low at ss_cold and moved the
@@ -20,8 +34,9 @@ Link bench
 * for the reference runs.
 .param link_max_step = 0
 .csparam link_max_step = {link_max_step}
-vwindow window 0 pwl(0 0 498n 0 498.1n 1k 2112n 1k 2112.1n 0 2498n 0 2498.1n 1k 3112n 1k 3112.1n 0
-+ 4498n 0 4498.1n 1k 5512n 1k 5512.1n 0)
+vwindow window 0 pwl(0 0 498n 0 498.1n 1k {fall_1 + 12n} 1k {fall_1 + 12.1n} 0
++ 2498n 0 2498.1n 1k {fall_2 + 12n} 1k {fall_2 + 12.1n} 0
++ 4498n 0 4498.1n 1k {fall_3 + 12n} 1k {fall_3 + 12.1n} 0)
 xpacer window pacer omega={link_pacer_omega}
 
 * supplies through their bond wires
@@ -35,7 +50,9 @@ vbench bench 0 {vtx}
 vload load 0 {vdd}
 
 * PWM at 500 kHz: one period each at 80, 30 and 50% duty
-vpwm pwm_in 0 pwl(0 0 0.5u 0 0.5002u {vtx} 2.1u {vtx} 2.1002u 0 2.5u 0 2.5002u {vtx} 3.1u {vtx} 3.1002u 0 4.5u 0 4.5002u {vtx} 5.5u {vtx} 5.5002u 0)
+vpwm pwm_in 0 pwl(0 0 0.5u 0 0.5002u {vtx} {fall_1} {vtx} {fall_1 + 0.2n} 0
++ 2.5u 0 2.5002u {vtx} {fall_2} {vtx} {fall_2 + 0.2n} 0
++ 4.5u 0 4.5002u {vtx} {fall_3} {vtx} {fall_3 + 0.2n} 0)
 xbuffer pwm pwm_in bench 0 sg13g2_buf_1
 
 xlink pwm vtx 0 vdd 0 out link
@@ -45,7 +62,7 @@ xinverter out_b out load 0 sg13g2_inv_1
 cload out 0 50f
 
 .control
-set duties = ( 80 30 50 )
+set duties = ( $&duty_1 $&duty_2 $&duty_3 )
 save v(pwm) v(out) v(vtx_s) v(vdd_s) i(vtx_src) i(vdd_src)
 if link_max_step gt 0
   tran 1n 6.6u 0 $&link_max_step
