@@ -7,7 +7,8 @@ PYTHON_EXE ?= python3
 MODEL_SOURCES := $(wildcard model/*.sv)
 
 .PHONY: link model test coupler-test measure-test devices-test fit-test model-test model-records layout signoff pending crossed \
-	carrier-start mismatch-100 mismatch-hot chatter plots kp-sweep comparator-thresholds link-reference carrier-phase
+	carrier-start mismatch-100 mismatch-hot chatter plots kp-sweep comparator-thresholds link-reference carrier-phase \
+	readiness link-steady
 
 link: layout
 	@echo "link: simulating the whole link at tt (about 19 minutes on one core, silent until it ends)"
@@ -30,6 +31,25 @@ mismatch-hot: layout
 chatter:
 	@echo "chatter: ten ramps with seeded noise at tt and ss_hot (about 15 CPU minutes a corner)"
 	signoff sim records/chatter.toml chatter --corner tt,ss_hot -j 2 --out build/signoff/chatter | tee build/chatter.log
+
+# the receiver's delays after a 100 ns power-up against its settled delays, kept out of make test
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+READY_JOBS ?= 3
+
+readiness: layout
+	@mkdir -p build
+	@echo "readiness: a burst 0.5 to 5 us after a power-up, and the settled case, at five corners (about 40 CPU minutes)"
+	signoff sim records/readiness.toml readiness --corner $(ALL_CORNERS) --at burst_us=0.5,1,1.5,2,2.5,3,4,5 -j $(READY_JOBS) \
+	  --out build/signoff/readiness | tee build/readiness.log
+	signoff sim records/readiness.toml readiness --corner $(ALL_CORNERS) --at power_up=0 -j $(READY_JOBS) \
+	  --out build/signoff/readiness_settled | tee -a build/readiness.log
+
+# three periods of steady PWM at 30, 50 and 80% duty on the whole link, kept out of make test
+link-steady: layout
+	@mkdir -p build
+	@echo "link-steady: the link bench with all three periods at one duty, 15 runs (about 2.6 CPU hours)"
+	signoff sim $(CONFIG) link --corner $(ALL_CORNERS) --at steady_duty=30,50,80 -j 5 \
+	  --out build/signoff/link_steady | tee build/link_steady.log
 
 # run every part even when one fails, then report them together
 test:

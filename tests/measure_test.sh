@@ -10,7 +10,7 @@ failed=0
 for case in "$root"/tests/cases/link_measure_*.spice "$root"/tests/cases/rx_mismatch_count_*.spice \
     "$root"/tests/cases/carrier_measure_*.spice "$root"/tests/cases/startup_measure_*.spice \
     "$root"/tests/cases/bias_loop_measure_*.spice "$root"/tests/cases/comparator_dc_*.spice \
-    "$root"/tests/cases/chatter_count_*.spice; do
+    "$root"/tests/cases/chatter_count_*.spice "$root"/tests/cases/readiness_measure_*.spice; do
   name=$(basename "$case" .spice)
   sed "s|\$ROOT|$root|g" "$case" >"$work/$name.spice"
   (cd "$work" && ngspice -b "$name.spice" >"$name.log" 2>&1)

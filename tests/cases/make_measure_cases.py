@@ -2,8 +2,8 @@
 """Measurement cases
 
 Writes tests/cases/link_measure_*.spice, rx_mismatch_count_*.spice,
-startup_measure_*.spice, bias_loop_measure_*.spice, comparator_dc_*.spice and
-chatter_count_*.spice:
+startup_measure_*.spice, bias_loop_measure_*.spice, comparator_dc_*.spice,
+chatter_count_*.spice and readiness_measure_*.spice:
 known waveforms for the control scripts in benches/ that read them, each with the figures it
 must print.
 """
@@ -728,3 +728,90 @@ write_chatter("missing_output", "no output node at all", [
 write_chatter("garbled_threshold", "the output threshold is a word, not a number", [
     "extra_edges_total >= 1000", "extra_edges_worst >= 1000"],
     f"vout out 0 pwl({pwl_rx(chatter_edges())})", half_line="set half_v = half")
+
+
+# readiness cases: a 1 us burst from 200 ns, whose envelope crosses half
+# amplitude at 201.5 ns and 1203.75 ns, read to 1.5 us
+READY_ON = 200e-9
+READY_RISE = 201.5e-9
+READY_FALL = 1203.75e-9
+
+
+def ready_edges(rise_ns=12, fall_ns=25, extra=()):
+    """Return output edges: one rise and one fall after the envelope's half-amplitude times, plus extra times."""
+    times = []
+    if rise_ns is not None:
+        times.append(READY_RISE + rise_ns * 1e-9)
+    if fall_ns is not None:
+        times.append(READY_FALL + fall_ns * 1e-9)
+    return sorted(times + list(extra))
+
+
+def write_ready(name, about, expectations, out_line, settings=None):
+    settings = settings or [f"set half_v = {RX_HIGH / 2}", f"set on_v = {READY_ON:g}",
+                            f"set rise_v = {READY_RISE:g}", f"set fall_v = {READY_FALL:g}"]
+    write_case(f"readiness_measure_{name}", f"Readiness case: {about}", expectations, [
+        out_line,
+        "",
+        ".control",
+        *settings,
+        "tran 1n 1.5u",
+        "source $ROOT/benches/readiness_measure.ctl",
+        ".endc",
+        ".end",
+    ])
+
+
+READY_CLEAN = ["edges_before_burst = 0 +- 0", "last_edge_before_ns = 0 +- 0", "burst_edge_errors = 0 +- 0"]
+
+write_ready("clean", "the output rises 12 ns into the burst and falls 25 ns after it",
+            READY_CLEAN + ["delay_rise_ns = 12 +- 0.05", "delay_fall_ns = 25 +- 0.05"],
+            f"vout out 0 pwl({pwl_rx(ready_edges())})")
+
+write_ready("slow_fall", "the fall is slower than the rise",
+            READY_CLEAN + ["delay_rise_ns = 9 +- 0.05", "delay_fall_ns = 31 +- 0.05"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(rise_ns=9, fall_ns=31))})")
+
+write_ready("late_rise", "the rise comes 204 ns into the burst",
+            READY_CLEAN + ["delay_rise_ns = 204 +- 0.05", "delay_fall_ns = 25 +- 0.05"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(rise_ns=204))})")
+
+write_ready("power_up_pulse", "a 6 ns pulse during the supply ramp",
+            ["edges_before_burst = 2 +- 0", "last_edge_before_ns = 69 +- 0.05", "burst_edge_errors = 0 +- 0",
+             "delay_rise_ns = 12 +- 0.05", "delay_fall_ns = 25 +- 0.05"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(extra=(63e-9, 69e-9)))})")
+
+write_ready("two_power_up_pulses", "a pulse during the ramp and a later one after it",
+            ["edges_before_burst = 4 +- 0", "last_edge_before_ns = 130 +- 0.05", "burst_edge_errors = 0 +- 0"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(extra=(58e-9, 84e-9, 107e-9, 130e-9)))})")
+
+write_ready("high_before", "the output goes high during the ramp and stays high into the burst",
+            ["edges_before_burst = 1 +- 0", "last_edge_before_ns = 60 +- 0.05", "burst_edge_errors = 1 +- 0",
+             "delay_rise_ns = 1000 +- 0", "delay_fall_ns = 25 +- 0.05"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(rise_ns=None, extra=(60e-9,)))})")
+
+write_ready("burst_glitch", "the output drops for 5 ns in the middle of the burst",
+            READY_CLEAN[:1] + ["burst_edge_errors = 2 +- 0", "delay_rise_ns = 12 +- 0.05", "delay_fall_ns = 25 +- 0.05"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(extra=(700e-9, 705e-9)))})")
+
+write_ready("stays_high", "the output never falls after the burst",
+            ["edges_before_burst = 0 +- 0", "burst_edge_errors = 1 +- 0",
+             "delay_rise_ns = 12 +- 0.05", "delay_fall_ns = 1000 +- 0"],
+            f"vout out 0 pwl({pwl_rx(ready_edges(fall_ns=None))})")
+
+write_ready("missing_output", "no output node at all",
+            ["edges_before_burst >= 1000", "last_edge_before_ns >= 1000", "burst_edge_errors >= 1000",
+             "delay_rise_ns >= 1000"],
+            "rout nothing 0 1k")
+
+write_ready("garbled_threshold", "the output threshold is a word, not a number",
+            ["burst_edge_errors >= 1000", "edges_before_burst >= 1000"],
+            f"vout out 0 pwl({pwl_rx(ready_edges())})",
+            settings=["set half_v = half", f"set on_v = {READY_ON:g}",
+                      f"set rise_v = {READY_RISE:g}", f"set fall_v = {READY_FALL:g}"])
+
+write_ready("swapped_times", "the rise and fall times are given the wrong way round",
+            ["burst_edge_errors >= 1000", "edges_before_burst >= 1000"],
+            f"vout out 0 pwl({pwl_rx(ready_edges())})",
+            settings=[f"set half_v = {RX_HIGH / 2}", f"set on_v = {READY_ON:g}",
+                      f"set rise_v = {READY_FALL:g}", f"set fall_v = {READY_RISE:g}"])
