@@ -87,7 +87,9 @@ estimated wire loads, and the RX core from its drawn layout with extracted
 capacitance. The source column says which applies. Every figure of the table
 below comes from one clean CI run (``bash .ci/run``) on commit 7e564c1,
 except the oscillator drain peak, which comes from the ``carrier_wave`` run
-``sheet_wave`` on commit 46662ff, before the kick finals were widened.
+``sheet_wave`` on commit 46662ff, before the kick finals were widened, and
+the rows of the runs ``link_steady`` and ``readiness``, which are records
+made outside CI on the receiver of that commit.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -125,7 +127,7 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - 40
      - TX schematic, RX extracted
      - ``link``
-   * - Duty error at 30% duty
+   * - Duty error at 30% duty, after an 80% period
      - 0.25
      - 0.67
      - 0.74
@@ -133,7 +135,7 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - ±3
      - TX schematic, RX extracted
      - ``link``
-   * - Duty error at 50% duty
+   * - Duty error at 50% duty, after a 30% period
      - 0.28
      - 0.67
      - 0.76
@@ -141,7 +143,7 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - ±3
      - TX schematic, RX extracted
      - ``link``
-   * - Duty error at 80% duty
+   * - Duty error at 80% duty, first period from idle
      - 0.27
      - 0.64
      - 0.71
@@ -149,9 +151,33 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - ±3
      - TX schematic, RX extracted
      - ``link``
+   * - Duty error in steady PWM at 30% duty
+     - 0.37
+     - 0.77
+     - 0.81
+     - points
+     - ±3
+     - TX schematic, RX extracted
+     - ``link_steady``
+   * - Duty error in steady PWM at 50% duty
+     - 0.31
+     - 0.68
+     - 0.76
+     - points
+     - ±3
+     - TX schematic, RX extracted
+     - ``link_steady``
+   * - Duty error in steady PWM at 80% duty
+     - 0.27
+     - 0.64
+     - 0.71
+     - points
+     - ±3
+     - TX schematic, RX extracted
+     - ``link_steady``
    * - Power, TX and RX, 50% duty
      -
-     - 5.71
+     - 5.69
      -
      - mW
      - 14 (tt)
@@ -272,8 +298,8 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - 0.25 max (own row)
      - RX schematic
      - ``hysteresis``
-   * - RX bias settling, worst of a supply ramp, the zero-current state and
-       a brown-out
+   * - RX bias currents settling, worst of a supply ramp, the
+       zero-current state and a brown-out
      - 0.090
      - 0.101
      - 0.112
@@ -281,6 +307,15 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
      - 10
      - bias schematic, RX extracted
      - ``startup``
+   * - Ready after power-up, from the end of a 100 ns ``vdd`` ramp from 0 V
+       until a PWM edge is recovered within 1 ns of its settled delay
+     - 1.5
+     - 2.0
+     - 2.5
+     - us
+     -
+     - bias schematic, RX extracted
+     - ``readiness``
    * - RX bias loop gain, largest
      - -9.28
      - -9.12
@@ -292,6 +327,25 @@ except the oscillator drain peak, which comes from the ``carrier_wave`` run
 
 The specification sets the power limit at tt only. The CI run read 4.50 mW
 at ss_cold and 7.36 mW at ff_hot.
+
+The ``link`` bench starts from the settled operating point and reads one
+period of each duty, in the order 80, 30 and 50%, so each duty row is read
+on a period that follows a different one. The 30% period follows an 80%
+period, which leaves it 0.4 us off before its rise. In steady PWM every
+period follows one of its own duty, and the steady rows give the largest
+duty error of three such periods from the run ``link_steady``
+(``make link-steady``). At 30% duty steady PWM reads up to 0.81 points,
+against 0.74 after an 80% period, and 0.77 against 0.67 at tt. At 50 and
+80% the steady figures are within 0.03 points of the table's at every corner.
+
+The receiver needs 1.5 to 2.5 us after a fast power-up before it recovers
+an edge with its settled delay, latest at ss_cold (``doc/readiness.rst``).
+That figure is read on the RX alone, driven through the coupler by a
+carrier of 50 mV shaped like the TX's, with bursts at 0.5 us steps up to
+3 us after the ramp, so the true time can be up to 0.5 us shorter. Edges
+before it come late. At ss_cold the rising edge of a burst 1 us after the
+ramp came 175 ns late and its falling edge 3 ns early, which cut that
+output pulse by 178 ns.
 
 The stretch goal of 20 ns on each edge is met on the rising edge at all but
 ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to
@@ -373,6 +427,12 @@ command below reruns one of them alone.
    * - ``model``
      - ``signoff sim signoff/ascent_bridge.toml model --corner
        tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5``
+   * - ``link_steady``
+     - ``make link-steady``, which runs ``link`` with ``--at
+       steady_duty=30,50,80`` at the five corners
+   * - ``readiness``, ``readiness_settled``
+     - ``make readiness``, which runs the ``readiness`` bench of
+       ``records/readiness.toml`` at the five corners
    * - ``carrier_wave``
      - ``signoff sim records/plots.toml carrier_wave --corner
        tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/signoff/sheet_wave``
@@ -518,7 +578,7 @@ from these runs.
 
 .. figure:: rx_core_layout.png
 
-   The drawn RX core, 451.8 um by 201.5 um.
+   The drawn RX core, 326.2 um by 337.0 um.
 
 Design notes
 ------------
@@ -625,8 +685,8 @@ and the inverted t3, so the falling edge does not open it.
 The lines of the chain drive the switches of all three stages directly, with
 NMOS and PMOS switches together in the outer stages and PMOS only in the
 middle stage, whose hold node sits about 0.93 V up. The stages are released within
-28 ps of each other at tt and 209 ps at ss_cold. The carrier reaches half its
-amplitude 2.8 ns after the edge at tt and 7.5 ns at ss_cold, the same for a
+27 ps of each other at tt and 211 ps at ss_cold. The carrier reaches half its
+amplitude 2.57 ns after the edge at tt and 6.70 ns at ss_cold, the same for a
 first burst and for a burst after 400 ns off.
 
 Device choice
@@ -751,20 +811,27 @@ sigma, 5.6 sigma) and 29.03 mV (2.16 mV). No sample fails at either corner (``do
 Limitations
 -----------
 
-* At ss_hot the 40 mV margin is 4.15 sigma from zero over 40 mismatch
-  samples on the extracted core (run ``mismatch_hot_v7``), with no sample
-  failing. The comparator's own offset is the largest term
-  (``doc/mismatch.rst``).
+* At ss_hot, where the specification sets no mismatch run, the 40 mV margin
+  is 5.7 sigma from zero over 40 mismatch samples on the extracted core
+  (run ``mismatch_hot_final``), with no sample failing. The comparator's own
+  offset is the largest term (``doc/mismatch.rst``).
 * The falling-edge delay misses the 20 ns stretch goal at every corner
   (23.87 to 26.38 ns), and the rising edge misses it at ss_cold
   (20.66 ns). The rectifier's excursion past its threshold grows with the
   carrier and the pulse, and the return is slow.
 * The output is not held low while ``vdd`` ramps up or dips. Below about
-  1 V of ``vdd`` the split's switches do not conduct, and on a slow
-  power-up ``out`` can go high with no carrier (``doc/design_review.rst``,
-  R22 and R42). A step of ``vdd`` inside its range moves the threshold for
-  hundreds of nanoseconds (R37, R38 and R47).
-* The start is slowest at ss_cold (6.95 ns), where the stages are released
+  1 V of ``vdd`` the split's switches do not conduct, and on a fast or a
+  slow power-up ``out`` can go high with no carrier (``doc/design_review.rst``,
+  R22 and R42). On a 100 ns ramp with no carrier, ``out`` crossed half of
+  ``vdd`` at tt, ss_cold and ff_cold, and at ss_cold and ff_cold it gave a
+  full-swing pulse of 23 to 32 ns after ``vdd`` had reached its level
+  (``doc/readiness.rst``). PWM edges in the
+  first 1.5 to 2.5 us after a fast power-up are recovered late. At ss_cold
+  a rising edge 1 us after the power-up arrives about 175 ns late, far
+  beyond the 40 ns limit, and cuts the first output pulse. A step of
+  ``vdd`` inside its range moves the threshold for hundreds of nanoseconds
+  (R37, R38 and R47).
+* The start is slowest at ss_cold (6.70 ns), where the stages are released
   211 ps apart against an aim of 50 ps. The stage shares stray outside 1% of
   a third at ss_cold and at ff. Neither moves a limit.
 * The TX is a schematic with estimated wire loads. Several of its MIMs exceed

@@ -72,6 +72,18 @@ The planted split fault stopped applying
    made. The patch was made again from the present rectifier, and the next
    clean run, on 7e564c1, caught the fault with ``hysteresis_noise``.
 
+The readiness bench set its carrier during a supply ramp
+   ``benches/readiness.spice`` sets its drive from the AC transfer at the
+   operating point and corrects it on a short burst. In the first cut that
+   short run used the power-up supply, which falls to 0 V after the
+   operating point and ramps back, so the correction read a collapsing
+   receiver. The deck now makes the short run with the supply held, and
+   restores the power-up afterwards. The transfer alone left the carrier
+   about 5% low in the paced run (47.3 mV against 50 mV at tt), because the
+   trapezoidal rule shifts the tanks at a 52 ps step and the rectifier loads
+   them more at full carrier, so the short run is now paced as the main run
+   is, and it sets the carrier within 1% of 50 mV.
+
 TX
 --
 
@@ -504,6 +516,18 @@ The extracted core is 5 ns slower than the schematic
    is spread over the rectifier's nodes. The mismatch bench reads its trips
    on a moving ramp, so each nanosecond costs margin, about 3.5 mV at
    ss_hot in all.
+
+The first burst after a fast power-up rose far late
+   After a 100 ns ramp of ``vdd`` from 0 V, ``rect - ref`` rose to about
+   +178 mV at 0.5 us at tt and at 0.9 us at ss_cold, and at tt it was still
+   +95 mV at 1 us against +44 mV settled. The rectifier's gate networks
+   (about 20 kohm and 10 pF) charge long after the bias currents have
+   settled. The first carrier must pull the extra through the threshold,
+   so a burst 1 us after the ramp rose 174.7 ns late at ss_cold and a burst
+   at 0.5 us 657 ns late (run ``readiness``). No fix is in the circuit. The
+   datasheet gives the time after which edges come with their settled
+   delay (1.5 to 2.5 us), and the supply monitor's power-on hold (R22) is to
+   cover it.
 
 The mismatch margins carried the hysteresis
    Averaged over the nanosecond around an output edge, each trip mixed the

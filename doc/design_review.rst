@@ -225,7 +225,9 @@ covers it, as a command you can run from the project root. Commands marked
      - Serious
      - ``rx_ready``, a supply monitor with a power-on hold that gates the
        output stage.
-     - Not built yet.
+     - Not built yet. ``make readiness`` records the pulses on ``out`` and
+       the late first edges after a 100 ns ramp (``doc/readiness.rst``),
+       which the hold must cover.
    * - R23
      - Six steps a carrier period read the carrier 22% low at ss_cold and
        the delays up to 1.9 ns off a 25 ps run.
@@ -478,7 +480,8 @@ covers it, as a command you can run from the project root. Commands marked
        the falling edge by construction.
      - Minor
      - The model carries both delays and the envelope time constant.
-     - Not built yet: the model.
+     - ``signoff sim signoff/ascent_bridge.toml model --corner tt``
+       (``model_agreement``).
    * - m2
      - A strong-inversion beta-multiplier with K = 4 has a loop gain of
        -3.5 dB against the -3 dB row.

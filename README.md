@@ -42,6 +42,8 @@ Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on c
 
 To rerun a bench as CI does, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5` (`core` is in `signoff/rx_core.toml`, and `rx_mismatch` runs `--corner ss_cold --samples 40`).
 
+The `link` bench reads one period of each duty in the order 80, 30 and 50% from the settled operating point, so the 30% row is read after an 80% period. In steady PWM (`make link-steady`, run `link_steady`) the largest duty error of three periods is 0.37 to 0.81 points at 30% duty, 0.31 to 0.76 at 50% and 0.27 to 0.71 at 80%. After a power-up from 0 V the receiver needs 1.5 to 2.5 us before an edge comes with its settled delay (`make readiness`, `doc/readiness.rst`), and `link` does not see this because it starts from the operating point.
+
 The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to 26.38 ns). The `link` bench holds its step to about 48 ps or less where the carrier runs. On the earlier receiver `make link-reference` compared it with the same deck at a 25 ps maximum step (`doc/link_resolution.rst`), and the delays agreed within 0.14 ns at tt and 0.36 ns at ss_cold. That record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
 
 `vds_peak_v` is taken over all 97 MOS instances and 40 MIMs of the TX, read out of the netlists by `tools/tx_devices.py`, as drain to source, body to drain, body to source and across each MIM. The peak falls at a burst's stop at the fast corners, on the body-to-drain junction of a stage-1 start switch (`xsw1.xfpp` at ff_cold, `xsw1.xfpn` at ff_hot), where the opposite drain pulls the gate about 70 mV below `gtx` through C_B before the clamp holds it. That dip depends on the carrier's phase at the PWM edge, so the figure moves by up to about 28 mV from run to run at the fast corners (1.248 to 1.273 V at ff_cold in the `make carrier-phase` run `carrier_phase`, 1.2755 V in the fixed 10 ps run `carrier_ref_ff_cold`). It stays under the 1.28 V target in every run made. The largest gate-to-source and gate-to-drain voltages are 1.242 and 1.281 V, under the 1.65 V of the kit's gate oxide. `vds_peak_v` itself reads 1.279 V at ff_hot, just under the 1.28 V target.
@@ -123,7 +125,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python 
 
 To run one bench at one corner while you design, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt`.
 
-These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`. Only `make mismatch-hot`, `make chatter` and `make model-records` have been run on the present receiver, with the rectifier driven gate to source and its split switched. The others describe the earlier receiver, and their documents name the commits they were made on (`records_earlier_receiver` in `signoff/pending`).
+These records are kept out of CI for their run time. Each writes its logs under `build/signoff/`. Only `make mismatch-hot`, `make chatter`, `make model-records`, `make readiness` and `make link-steady` have been run on the present receiver, with the rectifier driven gate to source and its split switched. The others describe the earlier receiver, and their documents name the commits they were made on (`records_earlier_receiver` in `signoff/pending`).
 
 | Command | What it runs | Results |
 |---|---|---|
@@ -133,6 +135,8 @@ These records are kept out of CI for their run time. Each writes its logs under 
 | `make crossed` | `carrier`, `startup`, `bias_loop` and `core` at ten crossed corners | `doc/crossed_corners.rst` |
 | `make mismatch-100` | `rx_mismatch`, 100 samples at ss_cold | `doc/mismatch.rst` |
 | `make mismatch-hot` | `rx_mismatch`, 40 samples at ss_hot | `doc/mismatch.rst` (none fails, both margins 5.6 sigma or more) |
+| `make readiness` | `readiness` (`records/readiness.toml`): the RX through the coupler after a 100 ns `vdd` ramp from 0 V, one 50 mV burst 0.5 to 5 us after it, and the settled case, at five corners, about 40 CPU minutes | `doc/readiness.rst` (ready 1.5 to 2.5 us after the ramp) |
+| `make link-steady` | `link` with all three periods at 30, 50 or 80% duty, 15 runs, about 2.6 CPU hours | `doc/datasheet.rst` (steady duty error 0.27 to 0.81 points) |
 | `make chatter` | `chatter` (`records/chatter.toml`): ten slow carrier ramps with seeded noise on `rect` and `ref`, at tt and ss_hot, schematic receiver, about 20 CPU minutes a corner | `doc/chatter.rst` (no extra edge) |
 | `make kp-sweep` | `carrier` at ff_hot and ss_hot with the neighbouring TX coils' kp from -0.03 to +0.03, about an hour on two cores | `doc/kp_sweep.rst` (every limit met) |
 | `make comparator-thresholds` | `comparator_dc` at ss_cold, nominal and 40 mismatch samples | `doc/comparator_thresholds.rst` (made on the comparator before the split switched; not remade) |
