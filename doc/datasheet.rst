@@ -398,8 +398,9 @@ The drawn RX core measures 326.2 um by 337.0 um. It passed the kit's KLayout
 DRC with no error and matched its schematic in netgen in the CI run on commit
 7e564c1.
 
-The benches in the run column ran in that CI run through ``signoff run``. Each
-command below reruns one of them alone.
+The benches in the run column ran in that CI run through ``signoff run``,
+except ``carrier_wave``, ``link_steady`` and ``readiness``, which are
+records made outside CI. Each command below reruns one of them alone.
 
 .. list-table:: Runs
    :header-rows: 1
