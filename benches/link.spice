@@ -28,15 +28,18 @@ Link bench
 * Left to the truncation-error control alone the step grew to about a sixth of
 * a carrier period, which read the carrier 4% low at ss_cold and moved the
 * falling delay by 1 ns. The pacer holds the step to about 48 ps or less from
-* 2 ns before each PWM rise to 12 ns after each fall, where the carrier stops
+* 2 ns before each PWM rise to 40 ns after each fall, past the output's fall
 * (38 ps on average at tt and 47 ps at ss_cold), and the step grows freely
-* while keyed off. link_max_step caps the step through the whole run
-* for the reference runs.
+* while keyed off. A window that ended 12 ns after the fall, where the
+* carrier stops, left the output's fall to free steps, and writing the same
+* PWM and window times as expressions of the duty moved the falling delay
+* by 0.7 ns at ff_cold.
+* link_max_step caps the step through the whole run for the reference runs.
 .param link_max_step = 0
 .csparam link_max_step = {link_max_step}
-vwindow window 0 pwl(0 0 498n 0 498.1n 1k {fall_1 + 12n} 1k {fall_1 + 12.1n} 0
-+ 2498n 0 2498.1n 1k {fall_2 + 12n} 1k {fall_2 + 12.1n} 0
-+ 4498n 0 4498.1n 1k {fall_3 + 12n} 1k {fall_3 + 12.1n} 0)
+vwindow window 0 pwl(0 0 498n 0 498.1n 1k {fall_1 + 40n} 1k {fall_1 + 40.1n} 0
++ 2498n 0 2498.1n 1k {fall_2 + 40n} 1k {fall_2 + 40.1n} 0
++ 4498n 0 4498.1n 1k {fall_3 + 40n} 1k {fall_3 + 40.1n} 0)
 xpacer window pacer omega={link_pacer_omega}
 
 * supplies through their bond wires

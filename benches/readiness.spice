@@ -6,8 +6,8 @@ RX readiness after power-up
 
 * Integration
 * The link bench's settings and pacer, which hold the step to about 52 ps
-* from 2 ns before the burst to 12 ns after it and leave it free through the
-* ramp and the idle time. Set ready_max_step=25p to check the delays at a
+* from 2 ns before the burst to 40 ns after it, past the output's fall, and
+* leave it free through the ramp and the idle time. Set ready_max_step=25p to check the delays at a
 * fine step.
 .option method=trap reltol=1e-3 trtol=15
 .param ready_max_step = 0
@@ -36,7 +36,7 @@ RX readiness after power-up
 .csparam carrier = {carrier}
 .csparam carrier_mv = {carrier_mv}
 
-vwindow window_run 0 pwl(0 0 {burst_on - 2n} 0 {burst_on - 1.9n} 1k {burst_off + 12n} 1k {burst_off + 12.1n} 0)
+vwindow window_run 0 pwl(0 0 {burst_on - 2n} 0 {burst_on - 1.9n} 1k {burst_off + 40n} 1k {burst_off + 40.1n} 0)
 bwindow window 0 v = (1 - v(select)) * v(window_run) + v(select) * 1k
 xpacer window pacer omega={link_pacer_omega}
 

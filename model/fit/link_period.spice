@@ -6,9 +6,9 @@ Model fit: one link period on transistors
 
 .include ../../benches/pacer.spice
 
-* the link bench's integration settings and step pacing
+* the link bench's integration settings and step pacing, to 40 ns after the fall
 .option method=trap reltol=1e-3 trtol=15
-vwindow window 0 pwl(0 0 498n 0 498.1n 1k 1512n 1k 1512.1n 0)
+vwindow window 0 pwl(0 0 498n 0 498.1n 1k 1540n 1k 1540.1n 0)
 xpacer window pacer omega={link_pacer_omega}
 
 * supplies through their bond wires
