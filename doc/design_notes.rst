@@ -72,6 +72,22 @@ The planted split fault stopped applying
    made. The patch was made again from the present rectifier, and the next
    clean run, on 7e564c1, caught the fault with ``hysteresis_noise``.
 
+The link bench's falling delay moved with how its PWM times were written
+   The PWM and pacing times of ``benches/link.spice`` were rewritten as
+   expressions of each period's duty, for the steady PWM record, with the
+   same values. At ff_cold the falling delay then read 24.58 ns against
+   23.87 ns and the 30% duty error 0.77 against 0.74 points, and both decks
+   repeated their own figures exactly (runs ``link_old`` and ``link_new``).
+   The pacing window ended 12 ns after each PWM fall, where the carrier
+   stops, so the output's fall, 23 to 27 ns after it, was taken on free
+   steps. The window now runs to 40 ns after each fall, in ``link`` and in
+   the model's transistor period. Four runs at ff_cold with the falls moved
+   by a quarter carrier period each (run ``link_phase``) then agreed within
+   0.05 ns on the falling delay. Against runs of the same deck at a 25 ps
+   maximum step (run ``link_ref_ff``) the falling delay reads 0.23 ns early
+   at tt and 0.48 ns early at ff_cold, where the old window read it 1.16 ns
+   early, and the duty errors agree within 0.03 points.
+
 The readiness bench set its carrier during a supply ramp
    ``benches/readiness.spice`` sets its drive from the AC transfer at the
    operating point and corrects it on a short burst. In the first cut that

@@ -59,53 +59,53 @@ rising and one falling edge.
      - ff_cold
      - ff_hot
    * - 0.5 us
-     - 231.82 / 19.00
-     - 669.20 / 15.18
-     - 183.77 / 21.21
-     - 114.25 / 17.22
-     - 17.99 / 19.17
+     - 231.82 / 18.83
+     - 669.20 / 14.97
+     - 183.77 / 21.26
+     - 114.25 / 17.82
+     - 17.99 / 19.14
    * - 1 us
-     - 19.36 / 20.21
-     - 187.18 / 19.51
-     - 23.59 / 23.43
-     - 12.77 / 18.19
-     - 12.03 / 19.21
+     - 19.36 / 20.28
+     - 187.18 / 19.65
+     - 23.59 / 23.65
+     - 12.77 / 18.04
+     - 12.03 / 19.40
    * - 1.5 us
-     - 12.62 / 21.08
-     - 21.41 / 21.28
-     - 15.99 / 24.55
-     - 10.00 / 18.24
-     - 11.18 / 19.26
+     - 12.62 / 20.92
+     - 21.41 / 21.34
+     - 15.99 / 24.75
+     - 10.00 / 18.23
+     - 11.18 / 19.46
    * - 2 us
-     - 11.46 / 21.29
-     - 14.79 / 22.30
-     - 14.20 / 25.20
-     - 9.56 / 18.29
-     - 11.03 / 19.31
+     - 11.46 / 21.16
+     - 14.79 / 22.15
+     - 14.20 / 25.11
+     - 9.56 / 18.27
+     - 11.03 / 19.48
    * - 2.5 us
-     - 11.19 / 21.30
-     - 13.22 / 22.34
-     - 13.65 / 25.29
+     - 11.19 / 21.21
+     - 13.22 / 22.53
+     - 13.65 / 25.23
      - 9.48 / 18.29
-     - 11.00 / 19.31
+     - 11.00 / 19.48
    * - 3 us
-     - 11.12 / 21.30
-     - 12.73 / 22.41
-     - 13.48 / 25.31
-     - 9.46 / 18.29
-     - 11.00 / 19.31
+     - 11.12 / 21.23
+     - 12.73 / 22.65
+     - 13.48 / 25.28
+     - 9.46 / 18.28
+     - 11.00 / 19.48
    * - 5 us
-     - 11.10 / 21.22
-     - 12.49 / 22.74
-     - 13.40 / 25.25
-     - 9.46 / 18.21
-     - 11.00 / 19.23
+     - 11.10 / 21.24
+     - 12.49 / 22.73
+     - 13.40 / 25.30
+     - 9.46 / 18.28
+     - 11.00 / 19.48
    * - Settled
-     - 11.10 / 21.21
-     - 12.48 / 22.77
-     - 13.40 / 25.24
-     - 9.46 / 18.20
-     - 11.00 / 19.21
+     - 11.10 / 21.23
+     - 12.48 / 22.73
+     - 13.40 / 25.30
+     - 9.46 / 18.28
+     - 11.00 / 19.47
    * - Ready from
      - 2 us
      - 2.5 us
@@ -113,7 +113,7 @@ rising and one falling edge.
      - 1.5 us
      - 1.5 us
 
-The rows at 4 us lie within 0.2 ns of the settled delays at every corner
+The rows at 4 us lie within 0.05 ns of the settled delays at every corner
 and are left out of the table. The receiver is ready 1.5 to 2.5 us after
 the ramp, latest at ss_cold, where a burst at 2 us still rises 2.3 ns late.
 These times are the first burst times of the run that pass, so the true
@@ -121,7 +121,7 @@ readiness lies up to 0.5 us earlier.
 
 Before that, the rising edge is late and the falling edge early, so the
 first output pulse is short. A burst 1 us after the ramp rose 174.7 ns
-late and fell 3.3 ns early at ss_cold, which cuts a 1 us pulse by 178 ns
+late and fell 3.1 ns early at ss_cold, which cuts a 1 us pulse by 178 ns
 (8.9 points of duty error at 500 kHz). At 0.5 us it rose 105 to 657 ns late
 at every corner but ff_hot. The carrier at the coil ends read up to 55 mV
 in the first microsecond against 50 mV settled, while the rectifier was
@@ -175,17 +175,19 @@ not built yet.
 Integration step
 ----------------
 
-The deck paces its step to about 52 ps through the burst, as the ``link``
-bench does. Runs ``readiness_25p`` and ``readiness_25p_settled`` repeat
-the bursts at 1, 2 and 3 us and the settled case at tt and ss_cold with a
-25 ps maximum step (corners ``tt_step_25p`` and ``ss_cold_step_25p`` of
-``records/readiness.toml``). Each delay's difference from its settled
-value moved by 0.35 ns or less at 2 and 3 us, and the same bursts pass and
-fail at both steps. The falling delays themselves read about 0.45 ns
-earlier at 25 ps. The one large change is the rising edge 1 us after the
-ramp at ss_cold, 209.1 ns at 25 ps against 187.2 ns paced: there
-``rect - ref`` crosses the threshold slowly, so a small change of the
-carrier moves the edge far. Both are far beyond the 40 ns limit.
+The deck paces its step to about 52 ps from 2 ns before the burst to
+40 ns after it, as the ``link`` bench does. Runs ``readiness_25p`` and
+``readiness_25p_settled`` repeat the bursts at 1, 2 and 3 us and the
+settled case at tt and ss_cold with a 25 ps maximum step (corners
+``tt_step_25p`` and ``ss_cold_step_25p`` of ``records/readiness.toml``).
+They were made while the pacing window still ended 12 ns after the burst,
+which a 25 ps maximum step makes moot. Each delay's difference from its
+settled value agrees within 0.1 ns with the paced runs at 2 and 3 us, and
+the same bursts pass and fail at both steps. The falling delays themselves
+read about 0.45 ns earlier at 25 ps. The one large change is the rising
+edge 1 us after the ramp at ss_cold, 209.1 ns at 25 ps against 187.2 ns
+paced: there ``rect - ref`` crosses the threshold slowly, so a small change
+of the carrier moves the edge far. Both are far beyond the 40 ns limit.
 
 .. code-block:: sh
 

@@ -44,7 +44,7 @@ To rerun a bench as CI does, use `signoff sim signoff/ascent_bridge.toml BENCH -
 
 The `link` bench reads one period of each duty in the order 80, 30 and 50% from the settled operating point, so the 30% row is read after an 80% period. In steady PWM (`make link-steady`, run `link_steady`) the largest duty error of three periods is 0.37 to 0.81 points at 30% duty, 0.31 to 0.76 at 50% and 0.27 to 0.71 at 80%. After a power-up from 0 V the receiver needs 1.5 to 2.5 us before an edge comes with its settled delay (`make readiness`, `doc/readiness.rst`), and `link` does not see this because it starts from the operating point.
 
-The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to 26.38 ns). The `link` bench holds its step to about 48 ps or less where the carrier runs. On the earlier receiver `make link-reference` compared it with the same deck at a 25 ps maximum step (`doc/link_resolution.rst`), and the delays agreed within 0.14 ns at tt and 0.36 ns at ss_cold. That record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
+The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to 26.38 ns). The `link` bench holds its step to about 48 ps or less from 2 ns before each PWM rise to 40 ns after each fall, past the output's fall. On the earlier receiver `make link-reference` compared it with the same deck at a 25 ps maximum step (`doc/link_resolution.rst`), and the delays agreed within 0.14 ns at tt and 0.36 ns at ss_cold. That record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
 
 `vds_peak_v` is taken over all 97 MOS instances and 40 MIMs of the TX, read out of the netlists by `tools/tx_devices.py`, as drain to source, body to drain, body to source and across each MIM. The peak falls at a burst's stop at the fast corners, on the body-to-drain junction of a stage-1 start switch (`xsw1.xfpp` at ff_cold, `xsw1.xfpn` at ff_hot), where the opposite drain pulls the gate about 70 mV below `gtx` through C_B before the clamp holds it. That dip depends on the carrier's phase at the PWM edge, so the figure moves by up to about 28 mV from run to run at the fast corners (1.248 to 1.273 V at ff_cold in the `make carrier-phase` run `carrier_phase`, 1.2755 V in the fixed 10 ps run `carrier_ref_ff_cold`). It stays under the 1.28 V target in every run made. The largest gate-to-source and gate-to-drain voltages are 1.242 and 1.281 V, under the 1.65 V of the kit's gate oxide. `vds_peak_v` itself reads 1.279 V at ff_hot, just under the 1.28 V target.
 
@@ -173,7 +173,7 @@ Every bench is a plain ngspice deck under `benches/`. PWM enters through a kit b
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
-| `link` | whole IP, one PWM period each at 80, 30 and 50% duty, the step held to about 48 ps or less where the carrier runs | `decode_errors`, `delay_rise_ns`, `delay_fall_ns`, `duty_error_30_pct`, `duty_error_50_pct`, `duty_error_80_pct`, `power_mw`, `time_points` |
+| `link` | whole IP, one PWM period each at 80, 30 and 50% duty, the step held to about 48 ps or less from each PWM rise to 40 ns after each fall | `decode_errors`, `delay_rise_ns`, `delay_fall_ns`, `duty_error_30_pct`, `duty_error_50_pct`, `duty_error_80_pct`, `power_mw`, `time_points` |
 | `carrier` | whole IP, a 150 ns burst and a 60 ns burst after 400 ns off, the step paced to 10 ps around each edge and 20 ps through the bursts | `carrier_peak_mv`, `carrier_ghz`, `vds_peak_v`, `vgs_peak_v` and `vgd_peak_v` over every TX device (`tx_mos_count`, `tx_mim_count`) with the device, kind, time and phase of each peak, each stage's share, `start_1_ns`, `start_2_ns`, `start_ns`, `stop_ns`, `release_skew_ps`, each stage's gate fraction of its bias at the window's end, and the lowest node A and B |
 | `rx_mismatch`, `core` | `rx_top` through the coupler, one burst set to 40 mV and one to 10 mV peak at the loaded rectifier input, then a ramp from 10 to 45 mV and back | `missed_40mv`, `toggles_10mv`, `decode_errors` (their sum), the 40 mV margin on the rising trip, the 10 mV and idle margins on the falling trip, each net of the split's step (mV of `rect - ref`), the trips, the step (`hysteresis_mv`) and the receiver's own delays |
 | `hysteresis` | the schematic rectifier and comparator with the split switching, grounded through the coupler, with a shift between `rect` and the comparator ramped down and back, `.noise` at idle, and a 10 mV and a 40 mV carrier | both trips and `hysteresis_mv` in mV of `rect - ref`, `noise_rms_mv` (1 kHz to 10 GHz, from `.noise`), `span_mv` between the 10 mV and 40 mV levels, `hysteresis_noise_ratio`, `hysteresis_span_share`, and the comparator's own thresholds for the model |
