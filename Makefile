@@ -38,7 +38,7 @@ READY_JOBS ?= 3
 
 readiness: layout
 	@mkdir -p build
-	@echo "readiness: a burst 0.5 to 5 us after a power-up, and the settled case, at five corners (about 40 CPU minutes)"
+	@echo "readiness: a burst 0.5 to 5 us after a power-up, and the settled case, at five corners (about 45 CPU minutes)"
 	signoff sim records/readiness.toml readiness --corner $(ALL_CORNERS) --at burst_us=0.5,1,1.5,2,2.5,3,4,5 -j $(READY_JOBS) \
 	  --out build/signoff/readiness | tee build/readiness.log
 	signoff sim records/readiness.toml readiness --corner $(ALL_CORNERS) --at power_up=0 -j $(READY_JOBS) \

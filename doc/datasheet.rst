@@ -85,7 +85,7 @@ below. The typical value is the tt corner.
 The TX, the coupler and ``rx_bias`` are simulated from their schematics with
 estimated wire loads, and the RX core from its drawn layout with extracted
 capacitance. The source column says which applies. Every figure of the table
-below comes from one clean CI run (``bash .ci/run``) on commit 7e564c1,
+below comes from one clean CI run (``bash .ci/run``) on commit 93e9158,
 except the oscillator drain peak, which comes from the ``carrier_wave`` run
 ``sheet_wave`` on commit 46662ff, before the kick finals were widened, and
 the rows of the runs ``link_steady`` and ``readiness``, which are records
@@ -113,31 +113,31 @@ made outside CI on the receiver of that commit.
      - ``link``
    * - Edge delay, rising
      - 9.13
-     - 12.42
+     - 12.44
      - 20.66
      - ns
      - 40
      - TX schematic, RX extracted
      - ``link``
    * - Edge delay, falling
-     - 23.87
-     - 25.84
-     - 26.38
+     - 24.55
+     - 25.95
+     - 26.39
      - ns
      - 40
      - TX schematic, RX extracted
      - ``link``
    * - Duty error at 30% duty, after an 80% period
-     - 0.25
-     - 0.67
-     - 0.74
+     - 0.23
+     - 0.68
+     - 0.77
      - points
      - ±3
      - TX schematic, RX extracted
      - ``link``
    * - Duty error at 50% duty, after a 30% period
      - 0.28
-     - 0.67
+     - 0.69
      - 0.76
      - points
      - ±3
@@ -145,31 +145,31 @@ made outside CI on the receiver of that commit.
      - ``link``
    * - Duty error at 80% duty, first period from idle
      - 0.27
-     - 0.64
-     - 0.71
+     - 0.66
+     - 0.74
      - points
      - ±3
      - TX schematic, RX extracted
      - ``link``
    * - Duty error in steady PWM at 30% duty
-     - 0.37
+     - 0.35
      - 0.77
-     - 0.81
+     - 0.82
      - points
      - ±3
      - TX schematic, RX extracted
      - ``link_steady``
    * - Duty error in steady PWM at 50% duty
-     - 0.31
+     - 0.27
      - 0.68
-     - 0.76
+     - 0.75
      - points
      - ±3
      - TX schematic, RX extracted
      - ``link_steady``
    * - Duty error in steady PWM at 80% duty
-     - 0.27
-     - 0.64
+     - 0.19
+     - 0.61
      - 0.71
      - points
      - ±3
@@ -332,11 +332,14 @@ The ``link`` bench starts from the settled operating point and reads one
 period of each duty, in the order 80, 30 and 50%, so each duty row is read
 on a period that follows a different one. The 30% period follows an 80%
 period, which leaves it 0.4 us off before its rise. In steady PWM every
-period follows one of its own duty, and the steady rows give the largest
-duty error of three such periods from the run ``link_steady``
-(``make link-steady``). At 30% duty steady PWM reads up to 0.81 points,
-against 0.74 after an 80% period, and 0.77 against 0.67 at tt. At 50 and
-80% the steady figures are within 0.03 points of the table's at every corner.
+period follows one of its own duty. The run ``link_steady``
+(``make link-steady``) puts three periods of one duty in the ``link``
+bench, and the steady rows give the larger duty error of the second and
+third periods. At 30% duty steady PWM reads 0.05 to 0.12 points more than
+the period after an 80% period, up to 0.82 points, and 0.77 against 0.68 at
+tt. At 50% duty the two agree within 0.02 points at every corner, and at
+80% the steady figures are 0.03 to 0.08 points lower than those of the
+first period from idle.
 
 The receiver needs 1.5 to 2.5 us after a fast power-up before it recovers
 an edge with its settled delay, latest at ss_cold (``doc/readiness.rst``).
@@ -348,12 +351,12 @@ ramp came 175 ns late and its falling edge 3 ns early, which cut that
 output pulse by 178 ns.
 
 The stretch goal of 20 ns on each edge is met on the rising edge at all but
-ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to
-26.38 ns). The ``link`` bench holds its step to about 48 ps or less where the
-carrier runs. On the earlier receiver its delays agreed within 0.14 ns at tt
-and 0.36 ns at ss_cold with the same deck at a 25 ps maximum step
-(``doc/link_resolution.rst``), and that comparison has not been repeated on
-the present one. The peak drain-source
+ss_cold (20.66 ns) and missed on the falling edge at every corner (24.55 to
+26.39 ns). The ``link`` bench holds its step to about 48 ps or less from
+2 ns before each PWM rise to 40 ns after each fall, past the output's fall.
+The same deck at a 25 ps maximum step (run ``link_ref_ff``) read the
+falling delay 0.23 ns later at tt and 0.48 ns later at ff_cold, the rising
+delay within 0.13 ns and the duty errors within 0.03 points. The peak drain-source
 voltage is taken over all 97 MOS and 40 MIM instances of the TX, read out of
 the netlists. It falls at a burst's stop at the fast corners and depends on
 the carrier's phase there, so it reads between 1.248 and 1.276 V at ff_cold
@@ -364,7 +367,7 @@ The receiver is untrimmed. Over 40 fixed-seed mismatch samples at ss_cold
 (``vdd`` at 1.08 V, -40 C) all 40 mV bursts are decoded and no 10 mV burst
 makes ``out`` toggle. The margins are net of the split's step.
 
-.. list-table:: Mismatch at ss_cold, 40 samples, RX extracted (CI run on commit 7e564c1)
+.. list-table:: Mismatch at ss_cold, 40 samples, RX extracted (CI run on commit 93e9158)
    :header-rows: 1
 
    * - Margin, in mV of ``rect - ref``
@@ -396,7 +399,7 @@ where the response is smallest, the record ``make mismatch-hot`` (run
 
 The drawn RX core measures 326.2 um by 337.0 um. It passed the kit's KLayout
 DRC with no error and matched its schematic in netgen in the CI run on commit
-7e564c1.
+93e9158.
 
 The benches in the run column ran in that CI run through ``signoff run``,
 except ``carrier_wave``, ``link_steady`` and ``readiness``, which are
@@ -444,8 +447,9 @@ Model figures
 
 The figures below come from the real-number model in ``model/``, whose
 parameters the ``model`` bench fits at each corner from block simulations.
-The parameters are from the CI run on commit 7e564c1, and the records from
-``make model-records`` on that run's parameters
+The parameters are from the CI run on commit 93e9158, the same as from the
+run on commit 7e564c1, and the records from ``make model-records`` on those
+parameters
 (``doc/model_records_CORNER.rst``). The transistor period is one 50% period
 of the whole link, paced like the ``link`` bench, TX schematic and RX
 extracted.
@@ -483,15 +487,15 @@ extracted.
      - TX schematic, RX extracted, paced
      - ``model``
    * - Edge delay of one 50% period, falling
-     - 23.73
-     - 24.90
-     - 25.98
+     - 23.68
+     - 25.30
+     - 26.19
      - ns
      - TX schematic, RX extracted, paced
      - ``model``
    * - Model against transistors, largest edge delay difference (limit 3 ns)
-     - 0.94
-     - 1.01
+     - 0.59
+     - 0.61
      - 1.53
      - ns
      - model and transistors
@@ -740,7 +744,7 @@ with the response in ``rect - ref`` at every temperature. A hysteresis made
 in the comparator would be divided by a preamplifier gain that falls at
 125 C and would grow there past the release margin.
 
-.. list-table:: Hysteresis and noise (``hysteresis`` bench, CI run on commit 7e564c1, RX schematic)
+.. list-table:: Hysteresis and noise (``hysteresis`` bench, CI run on commit 93e9158, RX schematic)
    :header-rows: 1
 
    * - Figure
@@ -817,7 +821,7 @@ Limitations
   (run ``mismatch_hot_final``), with no sample failing. The comparator's own
   offset is the largest term (``doc/mismatch.rst``).
 * The falling-edge delay misses the 20 ns stretch goal at every corner
-  (23.87 to 26.38 ns), and the rising edge misses it at ss_cold
+  (24.55 to 26.39 ns), and the rising edge misses it at ss_cold
   (20.66 ns). The rectifier's excursion past its threshold grows with the
   carrier and the pulse, and the return is slow.
 * The output is not held low while ``vdd`` ramps up or dips. Below about

@@ -128,7 +128,7 @@ in the first microsecond against 50 mV settled, while the rectifier was
 still settling.
 
 The delays above leave out the TX start, 1.91 to 6.70 ns from the PWM edge
-to half the carrier (``carrier`` bench, CI run on commit 7e564c1). Adding it
+to half the carrier (``carrier`` bench, CI run on commit 93e9158). Adding it
 as an estimate, the rising edge is within the 40 ns limit of the
 specification from 0.5 us after the ramp at ff_hot, from 1 us at tt, ss_hot
 and ff_cold, and from 1.5 us at ss_cold.
@@ -166,7 +166,9 @@ ramping through 0.8 V. At ss_cold a full-swing pulse of 32 ns starts 30 ns
 after ``vdd`` has reached 1.08 V. At ff_cold one pulse follows the ramp
 from 0.77 to 1.11 V of ``vdd``, and a full-swing pulse of 23 ns follows
 once ``vdd`` has reached 1.32 V. These were read on the waveforms of the
-runs with the burst at 1 us, rerun with their nodes written out. Each comes
+runs with the burst at 1 us, rerun with their nodes written out from an
+earlier sweep whose pacing window ended 12 ns after the burst, which gave
+the same edges before the burst. Each comes
 while ``rect - ref`` is still within 1.2 mV of zero, so the comparator has no
 input to decide on. Holding ``out`` low through the power-up is the task of
 the supply monitor (R22 and R42 in ``doc/design_review.rst``), which is

@@ -10,14 +10,14 @@ ascent-bridge is the isolated PWM channel of a GaN gate-driver power-management 
                                                                                            rx_bias (beta-multiplier + start-up)
 ```
 
-Every analog block is transistors on the kit's devices. The TX is simulated as a schematic with estimated wire loads, and the RX core from its drawn and extracted layout. A real-number SystemVerilog model of the link (`model/`) takes its parameters from block simulations at each corner, agrees with a transistor period on edge delay within 1.93 ns, and carries the records that are too long for transistors. `doc/datasheet.rst` is the user's datasheet.
+Every analog block is transistors on the kit's devices. The TX is simulated as a schematic with estimated wire loads, and the RX core from its drawn and extracted layout. A real-number SystemVerilog model of the link (`model/`) takes its parameters from block simulations at each corner, agrees with a transistor period on edge delay within 1.53 ns, and carries the records that are too long for transistors. `doc/datasheet.rst` is the user's datasheet.
 
 
 The TX starts each burst from switch edges rather than from noise. Each stage's gate bias is held on a capacitor between bursts, and one timing chain (`tx_timing`) ties every gate to its bias through low-resistance switches (`tx_start`, `tx_start_m`) for about 0.6 ns after the PWM edge, then kicks every tank with a charge step on its drains. The carrier reaches half its amplitude 2.6 ns after the edge at tt, the same for every burst. Each RX signal device has one coil end on its gate and the other on its source, and the shared tail sits on the coil's centre tap, so a device sees the whole carrier from gate to source and gives about five times the response of a gate-driven pair. The RX threshold is set by splitting the replica pair's gates by about 4.9% of the bias diode's voltage above and below the signal pair's bias, so the threshold is a carrier amplitude (about 29 mV) at every temperature. While the output is high the comparator's decision narrows the split to 4.2%, which lowers the threshold to about 25 mV: that is the receiver's hysteresis, a fixed carrier step that scales with the response at every corner. The RX core is drawn (`layout/rx_core.py`), and every receiver figure below comes from its extraction.
 
 ## Results
 
-Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on commit 7e564c1, unless it names another run. Its `signoff run` ended SIGNOFF PASS on both configurations. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only), except the `hysteresis` rows, which are read on the schematic rectifier and comparator by a DC stand-in that the extraction, capacitance only, would not change. `hysteresis_noise` and `hysteresis_span` are rows of the project's own in `signoff/ascent_bridge.toml`, not of the specification.
+Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on commit 93e9158, unless it names another run. The benches that commit left as they were on commit 7e564c1 gave the same figures as that commit's CI run, and the `link` bench and the model's transistor period, whose pacing reaches further since, moved by up to 0.7 ns. Its `signoff run` ended SIGNOFF PASS on both configurations. The TX, the coupler and `rx_bias` are simulated from their schematics and the RX core from its extracted layout (capacitance only), except the `hysteresis` rows, which are read on the schematic rectifier and comparator by a DC stand-in that the extraction, capacitance only, would not change. `hysteresis_noise` and `hysteresis_span` are rows of the project's own in `signoff/ascent_bridge.toml`, not of the specification.
 
 | Row | Source | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -25,11 +25,11 @@ Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on c
 | `carrier_amplitude` (mV) | `carrier`: TX schematic, RX extracted | at least 40 | 59.4 | 55.2 | 51.3 | 64.3 | 60.3 | met |
 | `carrier_frequency` (GHz) | `carrier` | 1.8 to 2.2 | 1.975 | 1.935 | 1.957 | 2.007 | 2.032 | met |
 | `tx_vds_peak` (V), every TX device | `carrier` | at most 1.32 | 1.203 | 1.145 | 1.146 | 1.250 | 1.279 | met |
-| `delay_rise` (ns) | `link` | at most 40 | 12.42 | 20.66 | 18.77 | 9.13 | 10.91 | met |
-| `delay_fall` (ns) | `link` | at most 40 | 25.84 | 25.58 | 26.38 | 23.87 | 24.86 | met |
-| `duty_error_30` (points) | `link` | ±3 | 0.67 | 0.25 | 0.38 | 0.74 | 0.70 | met |
-| `duty_error_50` (points) | `link` | ±3 | 0.67 | 0.28 | 0.42 | 0.76 | 0.68 | met |
-| `duty_error_80` (points) | `link` | ±3 | 0.64 | 0.27 | 0.41 | 0.71 | 0.67 | met |
+| `delay_rise` (ns) | `link` | at most 40 | 12.44 | 20.66 | 18.76 | 9.13 | 10.95 | met |
+| `delay_fall` (ns) | `link` | at most 40 | 25.95 | 25.35 | 26.39 | 24.55 | 24.83 | met |
+| `duty_error_30` (points) | `link` | ±3 | 0.68 | 0.23 | 0.38 | 0.77 | 0.69 | met |
+| `duty_error_50` (points) | `link` | ±3 | 0.69 | 0.28 | 0.43 | 0.76 | 0.70 | met |
+| `duty_error_80` (points) | `link` | ±3 | 0.66 | 0.27 | 0.41 | 0.74 | 0.68 | met |
 | `power` (mW, 50% duty) | `link` | at most 14 | 5.69 |  |  |  |  | met |
 | `bias_startup` (us) | `startup`: bias schematic, RX extracted | at most 10 | 0.101 | 0.112 | 0.112 | 0.092 | 0.090 | met |
 | `bias_loop_gain` (dB) | `bias_loop`: bias schematic, RX extracted | at most -3 | -9.12 | -8.97 | -8.89 | -9.28 | -9.09 | met |
@@ -37,14 +37,14 @@ Every figure below comes from one clean `bash .ci/run` with an empty `HOME` on c
 | `core_decode` (errors, `signoff/rx_core.toml`) | `core`: RX extracted | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | `hysteresis_noise` (hysteresis over rms noise, own row) | `hysteresis`: RX schematic | at least 5 | 30.0 | 33.7 | 17.6 | 44.2 | 21.0 | met |
 | `hysteresis_span` (hysteresis over the 10 to 40 mV span, own row) | `hysteresis`: RX schematic | at most 0.25 | 0.136 | 0.111 | 0.141 | 0.131 | 0.152 | met |
-| `model_agreement` (ns) | `model`: model against a transistor period | at most 3 | 1.01 | 1.53 | 1.11 | 0.94 | 0.94 | met |
+| `model_agreement` (ns) | `model`: model against a transistor period | at most 3 | 0.61 | 1.53 | 0.94 | 1.00 | 0.59 | met |
 | `model_bench` (failed checks) | `model`: model | 0 | 0 | 0 | 0 | 0 | 0 | met |
 
 To rerun a bench as CI does, use `signoff sim signoff/ascent_bridge.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5` (`core` is in `signoff/rx_core.toml`, and `rx_mismatch` runs `--corner ss_cold --samples 40`).
 
-The `link` bench reads one period of each duty in the order 80, 30 and 50% from the settled operating point, so the 30% row is read after an 80% period. In steady PWM (`make link-steady`, run `link_steady`) the largest duty error of three periods is 0.37 to 0.81 points at 30% duty, 0.31 to 0.76 at 50% and 0.27 to 0.71 at 80%. After a power-up from 0 V the receiver needs 1.5 to 2.5 us before an edge comes with its settled delay (`make readiness`, `doc/readiness.rst`), and `link` does not see this because it starts from the operating point.
+The `link` bench reads one period of each duty in the order 80, 30 and 50% from the settled operating point, so the 30% row is read after an 80% period. In steady PWM (`make link-steady`, run `link_steady`), on periods that each follow one of their own duty, the duty error is 0.35 to 0.82 points at 30% duty, 0.27 to 0.75 at 50% and 0.19 to 0.71 at 80%. After a power-up from 0 V the receiver needs 1.5 to 2.5 us before an edge comes with its settled delay (`make readiness`, `doc/readiness.rst`), and `link` does not see this because it starts from the operating point.
 
-The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (23.87 to 26.38 ns). The `link` bench holds its step to about 48 ps or less from 2 ns before each PWM rise to 40 ns after each fall, past the output's fall. On the earlier receiver `make link-reference` compared it with the same deck at a 25 ps maximum step (`doc/link_resolution.rst`), and the delays agreed within 0.14 ns at tt and 0.36 ns at ss_cold. That record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
+The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (24.55 to 26.39 ns). The `link` bench holds its step to about 48 ps or less from 2 ns before each PWM rise to 40 ns after each fall, past the output's fall. The same deck at a 25 ps maximum step (run `link_ref_ff`, `signoff sim records/link_reference.toml link_reference --corner ff_cold,tt --at link_max_step=25p`) read the falling delay 0.23 ns later at tt and 0.48 ns later at ff_cold, the rising delay within 0.13 ns and the duty errors within 0.03 points. On the earlier receiver `make link-reference` made the same comparison at tt and ss_cold (`doc/link_resolution.rst`), and that record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
 
 `vds_peak_v` is taken over all 97 MOS instances and 40 MIMs of the TX, read out of the netlists by `tools/tx_devices.py`, as drain to source, body to drain, body to source and across each MIM. The peak falls at a burst's stop at the fast corners, on the body-to-drain junction of a stage-1 start switch (`xsw1.xfpp` at ff_cold, `xsw1.xfpn` at ff_hot), where the opposite drain pulls the gate about 70 mV below `gtx` through C_B before the clamp holds it. That dip depends on the carrier's phase at the PWM edge, so the figure moves by up to about 28 mV from run to run at the fast corners (1.248 to 1.273 V at ff_cold in the `make carrier-phase` run `carrier_phase`, 1.2755 V in the fixed 10 ps run `carrier_ref_ff_cold`). It stays under the 1.28 V target in every run made. The largest gate-to-source and gate-to-drain voltages are 1.242 and 1.281 V, under the 1.65 V of the kit's gate oxide. `vds_peak_v` itself reads 1.279 V at ff_hot, just under the 1.28 V target.
 
@@ -81,7 +81,7 @@ The start is slowest at ss_cold (6.7 ns), where the release skew between the sta
 
 The `model` bench (`tools/model_bench.py`, a command bench that simulates the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`) fits these parameters at each corner in its own run folder. It runs `model/fit/tx_envelope.spice` (the whole link, one 70 ns burst at a 15 ps step) for the start, stop, carrier amplitude and tank lag, `benches/comparator_dc.spice` for the comparator's two thresholds and the split's hysteresis, read on a ramp of the shift between `rect` and the comparator, down and back, and `model/fit/rx_response.spice` (the RX driven through the coils at a fixed 25 ps step, with the carrier's frequency prewarped for the trapezoidal rule at that step, one 1 us burst shaped like the fitted TX envelope, as long as the compared period, 140 ns off, then six carrier levels) for the rectifier curve, its poles and the comparator delays. The model's rectifier has no split, so the fit brings `ref - rect` to the split's output-low state and lowers the model comparator's falling threshold by the hysteresis. Beside them it runs one 50% period of the link on transistors (`model/fit/link_period.spice`, paced like the `link` bench), then the model on the same period and on the self-checking testbench `model/link_model_tb.sv` (one period each at 30, 50 and 80% duty, each edge checked for delay, duty error, a missing or extra edge and an unknown output). It prints `delay_error_ns`, the larger difference on either edge, and `bench_failures`, and its log gives each ngspice run's CPU time. The fitting functions are tested on known signals by `tests/model_fit_test.py`, and the model and its testbench by `tests/model_test.sh` (19 cases in `tests/cases/model_*.params`, made by `tests/cases/make_model_cases.py`).
 
-The parameters below were fitted in the CI run on commit 7e564c1.
+The parameters below were fitted in the CI run on commit 93e9158, and are the same as in the run on commit 7e564c1.
 
 | Fitted parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -104,13 +104,13 @@ The parameters below were fitted in the CI run on commit 7e564c1.
 
 | One 50% period (ns) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| transistors, rise / fall | 11.45 / 24.90 | 19.21 / 25.43 | 17.32 / 25.98 | 8.52 / 23.73 | 10.19 / 23.84 |
+| transistors, rise / fall | 11.45 / 25.30 | 19.21 / 25.28 | 17.32 / 26.19 | 8.52 / 23.68 | 10.19 / 24.19 |
 | model, rise / fall | 10.89 / 25.91 | 17.68 / 25.98 | 16.38 / 27.09 | 7.99 / 24.67 | 9.97 / 24.79 |
-| `delay_error_ns` | 1.01 | 1.53 | 1.11 | 0.94 | 0.94 |
+| `delay_error_ns` | 0.61 | 1.53 | 0.94 | 1.00 | 0.59 |
 
 `make model-records MODEL_RUN=FOLDER` ran the model on each corner's parameters from the CI run on commit 7e564c1 and wrote `doc/model_records_CORNER.rst`. Over duty from 10 to 90% at 500 kHz the duty error stays within 0.42 to 0.83 points, the same at every duty of a corner, because the model's delays do not depend on the pulse. The shortest pulse that comes out as one clean pulse is 4.0 ns at ff_cold and 12.2 ns at ss_cold. The PWM frequency can rise to 1.80 MHz at ff_cold, 1.99 MHz at tt, 2.02 MHz at ff_hot, 2.80 MHz at ss_hot and 3.61 MHz at ss_cold before the duty error passes 3 points, which is what ends decoding first at every corner, because the falling edge is slower than the rising one. The model still follows the receiver only on the period it is compared on (R24, R32), so these records are the model's, not the transistors'.
 
-The planted fault `tests/faults/rx_tune_decade.patch` writes the RX tank load a decade low, so the RX tank tunes near 1.59 GHz. In the CI run on commit 7e564c1 `carrier_amplitude` caught it at every corner, with the carrier at 19.3 (ss_hot) to 29.1 mV (ff_cold). In a `model` run at ss_hot on a patched copy of commit 783ea18 the fitted `rx_amp_mv` fell from 49.2 to 29.5 mV, and the transistor period's rising delay grew to 40.2 ns.
+The planted fault `tests/faults/rx_tune_decade.patch` writes the RX tank load a decade low, so the RX tank tunes near 1.59 GHz. In the CI run on commit 93e9158 `carrier_amplitude` caught it at every corner, with the carrier at 19.3 (ss_hot) to 29.1 mV (ff_cold). In a `model` run at ss_hot on a patched copy of commit 783ea18 the fitted `rx_amp_mv` fell from 49.2 to 29.5 mV, and the transistor period's rising delay grew to 40.2 ns.
 
 ## Using it
 
@@ -135,8 +135,8 @@ These records are kept out of CI for their run time. Each writes its logs under 
 | `make crossed` | `carrier`, `startup`, `bias_loop` and `core` at ten crossed corners | `doc/crossed_corners.rst` |
 | `make mismatch-100` | `rx_mismatch`, 100 samples at ss_cold | `doc/mismatch.rst` |
 | `make mismatch-hot` | `rx_mismatch`, 40 samples at ss_hot | `doc/mismatch.rst` (none fails, both margins 5.6 sigma or more) |
-| `make readiness` | `readiness` (`records/readiness.toml`): the RX through the coupler after a 100 ns `vdd` ramp from 0 V, one 50 mV burst 0.5 to 5 us after it, and the settled case, at five corners, about 40 CPU minutes | `doc/readiness.rst` (ready 1.5 to 2.5 us after the ramp) |
-| `make link-steady` | `link` with all three periods at 30, 50 or 80% duty, 15 runs, about 2.6 CPU hours | `doc/datasheet.rst` (steady duty error 0.27 to 0.81 points) |
+| `make readiness` | `readiness` (`records/readiness.toml`): the RX through the coupler after a 100 ns `vdd` ramp from 0 V, one 50 mV burst 0.5 to 5 us after it, and the settled case, at five corners, about 45 CPU minutes | `doc/readiness.rst` (ready 1.5 to 2.5 us after the ramp) |
+| `make link-steady` | `link` with all three periods at 30, 50 or 80% duty, 15 runs, about 2.6 CPU hours | `doc/datasheet.rst` (steady duty error 0.19 to 0.82 points) |
 | `make chatter` | `chatter` (`records/chatter.toml`): ten slow carrier ramps with seeded noise on `rect` and `ref`, at tt and ss_hot, schematic receiver, about 20 CPU minutes a corner | `doc/chatter.rst` (no extra edge) |
 | `make kp-sweep` | `carrier` at ff_hot and ss_hot with the neighbouring TX coils' kp from -0.03 to +0.03, about an hour on two cores | `doc/kp_sweep.rst` (every limit met) |
 | `make comparator-thresholds` | `comparator_dc` at ss_cold, nominal and 40 mismatch samples | `doc/comparator_thresholds.rst` (made on the comparator before the split switched; not remade) |
@@ -184,19 +184,19 @@ The figures are read by sourced control scripts (`benches/*_measure.ctl`, `bench
 
 ### CPU time
 
-`bash .ci/run` on a clean clone of commit 7e564c1 with an empty `HOME` ended `make test: 6 passed, 0 failed` with SIGNOFF PASS on both configurations, and printed `ci wall time: 1770 s, CPU time: 11373 s (189 minutes)` on 8 cores. The CPU time is the user and system time of every child of the script, from bash's `times`. The minutes by bench below are the CPU time of each simulator run of that CI run, sampled once a second from `/proc` while it ran, so each run's figure may be up to a second short. Every ngspice run is on one thread. An earlier clean run on commit 8452974, whose swapped-split fault patch no longer applied, printed the same 189 minutes with a `make chatter` run beside it.
+`bash .ci/run` on a clean clone of commit 93e9158 with an empty `HOME` ended `make test: 6 passed, 0 failed` with SIGNOFF PASS on both configurations, and printed `ci wall time: 1358 s, CPU time: 8333 s (138 minutes)` on 8 cores. The CPU time is the user and system time of every child of the script, from bash's `times`. The minutes by bench below are the CPU time of each simulator run of that CI run, sampled once a second from `/proc` while it ran, so each run's figure may be up to a second short. Every ngspice run is on one thread. The clean run on commit 62fa112, before the pacing reached past the output's fall, also printed 138 minutes.
 
 | Bench | Runs in CI | CPU minutes, all runs | One run |
 |---|---|---|---|
-| `link` | 5 corners | 77.4 | 11.1 (ss_hot, ss_cold) to 18.5 (tt) |
-| `model` | 5 corners, four ngspice runs each | 43.3 | the RX fit on its 1 us burst and the transistor period are the largest, up to 5.1 |
-| `rx_mismatch` | 40 samples at ss_cold | 26.8 | 0.51 to 0.94 |
-| `carrier` and `rx_tune_decade` | 5 corners each | 12.6 and 7.8 | 1.7 to 2.7 |
-| `hysteresis` and `rx_split_swapped` | 5 corners each | 4.8 and 5.2 | 0.8 to 1.2 |
-| `core`, `startup`, `bias_startup_open`, `bias_loop` | 5 corners each | 2.8, 2.3, 1.6 and 0.2 | under 1 |
-| the measurement cases, layout, DRC, LVS, extraction, Icarus and Python | | about 4 | |
+| `link` | 5 corners | 51.9 | 7.0 (ss_hot) to 12.9 (tt) |
+| `model` | 5 corners, four ngspice runs each | 34.8 | the transistor period and the RX fit on its 1 us burst are the largest, up to 4.2 |
+| `rx_mismatch` | 40 samples at ss_cold | 18.4 | 0.35 to 0.57 |
+| `carrier` and `rx_tune_decade` | 5 corners each | 7.2 and 7.2 | 1.1 to 1.7 |
+| `hysteresis` and `rx_split_swapped` | 5 corners each | 5.0 and 4.7 | 0.8 to 1.1 |
+| `core`, `startup`, `bias_startup_open`, `bias_loop` | 5 corners each | 2.3, 1.7, 1.8 and 0.2 | under 1 |
+| the measurement cases, layout, DRC, LVS, extraction, Icarus and Python | | about 3 | |
 
-The longest single run is `link` at tt (18.5 CPU minutes), under the 40 minutes that one run may take. The total, 189 minutes, is under the 220 minutes that nothing may pass but over the 150 minutes that leave room for the 30 to 50% spread seen between two runs of one tree on this machine (`ci_cpu_budget` in `signoff/pending`). The receiver's changes added the `hysteresis` bench and its fault (10 minutes), a 1 us burst in the model's RX fit and a heavier comparator deck inside the model (about 6 minutes), while the drawn core's 32 rectifier fingers, against 56, kept the `link` runs near their earlier cost.
+The longest single run is `link` at tt (12.9 CPU minutes), under the 40 minutes that one run may take. The total, 138 minutes, is under the 150 minutes that leave room for the 30 to 50% spread seen between two runs of one tree on this machine, and under the 220 minutes that nothing may pass. The clean run on commit 7e564c1 printed 189 minutes for the same benches but the pacing (`link` 77.4 and `model` 43.3 minutes), so the aim is met without room for that spread (`ci_cpu_budget` in `signoff/pending`).
 
 ## Documents
 
