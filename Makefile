@@ -5,6 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 MODEL_SOURCES := $(wildcard model/*.sv)
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma := ,
+ALL_CORNERS := $(subst $() ,$(comma),$(CORNERS))
 
 .PHONY: link model test coupler-test measure-test devices-test fit-test model-test model-records layout signoff pending crossed \
 	carrier-start mismatch-100 mismatch-hot chatter plots kp-sweep comparator-thresholds link-reference carrier-phase \
@@ -33,7 +36,6 @@ chatter:
 	signoff sim records/chatter.toml chatter --corner tt,ss_hot -j 2 --out build/signoff/chatter | tee build/chatter.log
 
 # the receiver's delays after a 100 ns power-up against its settled delays, kept out of make test
-ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 READY_JOBS ?= 3
 
 readiness: layout
@@ -82,7 +84,6 @@ build/model/link_model_tb.vvp: $(MODEL_SOURCES)
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
 # records on the link model from each corner's fitted parameters, kept out of make test
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-records: build/model/link_model_tb.vvp
 	@if [ -z "$(MODEL_RUN)" ]; then echo "usage: make model-records MODEL_RUN=build/signoff/NAME (a run of the model bench)"; exit 1; fi
 	@for corner in $(CORNERS); do \

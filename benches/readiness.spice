@@ -7,8 +7,8 @@ RX readiness after power-up
 * Integration
 * The link bench's settings and pacer, which hold the step to about 52 ps
 * from 2 ns before the burst to 40 ns after it, past the output's fall, and
-* leave it free through the ramp and the idle time. Set ready_max_step=25p to check the delays at a
-* fine step.
+* leave it free through the ramp and the idle time. Set ready_max_step=25p
+* to check the delays at a fine step.
 .option method=trap reltol=1e-3 trtol=15
 .param ready_max_step = 0
 .csparam ready_max_step = {ready_max_step}
@@ -28,6 +28,7 @@ RX readiness after power-up
 .param burst_off = {burst_on + 3n + burst_len}
 .param run_stop = {burst_off + 300n}
 .param carrier = {rx_tune_ghz * 1e9}
+* burst_us stands in braces once more so that signoff sim can sweep it
 .csparam power_up = {power_up}
 .csparam burst_us = {burst_us}
 .csparam burst_on = {burst_on}
