@@ -354,9 +354,10 @@ The stretch goal of 20 ns on each edge is met on the rising edge at all but
 ss_cold (20.66 ns) and missed on the falling edge at every corner (24.55 to
 26.39 ns). The ``link`` bench holds its step to about 48 ps or less from
 2 ns before each PWM rise to 40 ns after each fall, past the output's fall.
-The same deck at a 25 ps maximum step (run ``link_ref_ff``) read the
-falling delay 0.23 ns later at tt and 0.48 ns later at ff_cold, the rising
-delay within 0.13 ns and the duty errors within 0.03 points. The peak drain-source
+The same deck at a 25 ps maximum step (runs ``link_ref_ff`` and
+``link_ref_rest``) read the falling delay 0.18 to 0.48 ns later, the
+rising delay within 0.34 ns and the duty errors within 0.03 points at every
+corner. The peak drain-source
 voltage is taken over all 97 MOS and 40 MIM instances of the TX, read out of
 the netlists. It falls at a burst's stop at the fast corners and depends on
 the carrier's phase there, so it reads between 1.248 and 1.276 V at ff_cold

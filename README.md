@@ -44,7 +44,7 @@ To rerun a bench as CI does, use `signoff sim signoff/ascent_bridge.toml BENCH -
 
 The `link` bench reads one period of each duty in the order 80, 30 and 50% from the settled operating point, so the 30% row is read after an 80% period. In steady PWM (`make link-steady`, run `link_steady`), on periods that each follow one of their own duty, the duty error is 0.35 to 0.82 points at 30% duty, 0.27 to 0.75 at 50% and 0.19 to 0.71 at 80%. After a power-up from 0 V the receiver needs 1.5 to 2.5 us before an edge comes with its settled delay (`make readiness`, `doc/readiness.rst`), and `link` does not see this because it starts from the operating point.
 
-The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (24.55 to 26.39 ns). The `link` bench holds its step to about 48 ps or less from 2 ns before each PWM rise to 40 ns after each fall, past the output's fall. The same deck at a 25 ps maximum step (run `link_ref_ff`, `signoff sim records/link_reference.toml link_reference --corner ff_cold,tt --at link_max_step=25p`) read the falling delay 0.23 ns later at tt and 0.48 ns later at ff_cold, the rising delay within 0.13 ns and the duty errors within 0.03 points. On the earlier receiver `make link-reference` made the same comparison at tt and ss_cold (`doc/link_resolution.rst`), and that record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
+The stretch rows, 20 ns on each edge, are met on the rising edge at every corner but ss_cold (20.66 ns) and missed on the falling edge at every corner (24.55 to 26.39 ns). The `link` bench holds its step to about 48 ps or less from 2 ns before each PWM rise to 40 ns after each fall, past the output's fall. The same deck at a 25 ps maximum step (runs `link_ref_ff` at tt and ff_cold and `link_ref_rest` at ss_cold, ss_hot and ff_hot, `signoff sim records/link_reference.toml link_reference --corner CORNERS --at link_max_step=25p`) read the falling delay 0.18 to 0.48 ns later, the rising delay within 0.34 ns and the duty errors within 0.03 points at every corner. On the earlier receiver `make link-reference` made the same comparison at tt and ss_cold (`doc/link_resolution.rst`), and that record has not been remade on the present receiver (`signoff/pending`). The carrier's peak is the `carrier` bench's figure.
 
 `vds_peak_v` is taken over all 97 MOS instances and 40 MIMs of the TX, read out of the netlists by `tools/tx_devices.py`, as drain to source, body to drain, body to source and across each MIM. The peak falls at a burst's stop at the fast corners, on the body-to-drain junction of a stage-1 start switch (`xsw1.xfpp` at ff_cold, `xsw1.xfpn` at ff_hot), where the opposite drain pulls the gate about 70 mV below `gtx` through C_B before the clamp holds it. That dip depends on the carrier's phase at the PWM edge, so the figure moves by up to about 28 mV from run to run at the fast corners (1.248 to 1.273 V at ff_cold in the `make carrier-phase` run `carrier_phase`, 1.2755 V in the fixed 10 ps run `carrier_ref_ff_cold`). It stays under the 1.28 V target in every run made. The largest gate-to-source and gate-to-drain voltages are 1.242 and 1.281 V, under the 1.65 V of the kit's gate oxide. `vds_peak_v` itself reads 1.279 V at ff_hot, just under the 1.28 V target.
 
@@ -196,7 +196,7 @@ The figures are read by sourced control scripts (`benches/*_measure.ctl`, `bench
 | `core`, `startup`, `bias_startup_open`, `bias_loop` | 5 corners each | 2.3, 1.7, 1.8 and 0.2 | under 1 |
 | the measurement cases, layout, DRC, LVS, extraction, Icarus and Python | | about 3 | |
 
-The longest single run is `link` at tt (12.9 CPU minutes), under the 40 minutes that one run may take. The total, 138 minutes, is under the 150 minutes that leave room for the 30 to 50% spread seen between two runs of one tree on this machine, and under the 220 minutes that nothing may pass. The clean run on commit 7e564c1 printed 189 minutes for the same benches but the pacing (`link` 77.4 and `model` 43.3 minutes), which shows how far that spread reaches.
+The longest single run is `link` at tt (12.9 CPU minutes), under the 40 minutes that one run may take. The total, 138 minutes, is under the 150 minutes that leave room for the 30 to 50% spread seen between two runs of one tree on this machine, and under the 220 minutes that nothing may pass. The clean run on commit d992c9c, the same benches, printed 152 minutes with three 25 ps `link` runs beside it on the machine, and the run on commit 7e564c1 printed 189 minutes for the same benches but the pacing (`link` 77.4 and `model` 43.3 minutes), so the aim holds only in some runs (`ci_cpu_budget` in `signoff/pending`).
 
 ## Documents
 
